@@ -10,21 +10,24 @@ xmp1 v1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160
 xmp2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * mirror, weak inversion
-xmn1 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmn2 v1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 80/1 rather than 40/2 at the same area: its gate sits about 45 mV lower, which the pair needs
+* as drain headroom at 37 mV in at fs, 85 C, 1.62 V
+xmn1 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmn2 v1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * second stage
-* m6 runs at about a third of the mirror's current density, so that at 37.5 mV out, where it
-* is in its linear region, its gate rises little and the pair keeps its drain headroom.
-* l = 1 holds its gate near 1.7 pF
-xm6 out v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
+* m6 runs below the mirror's current density, so that at 37.5 mV out, where it is in its linear
+* region, its gate sits level with the mirror's diode. both pair devices then see the same drain
+* voltage, and a pair near the edge of saturation at fs, 85 C adds little offset.
+* l = 1 holds its gate near 3 pF
+xm6 out v1 vss vss sky130_fd_pr__nfet_01v8_lvt w=720 l=1 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
 xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * miller compensation with nulling mos
-* rz is about 5.3 kohm at tt, near 7 / gm6 and not (1 + cl / cc) / gm6, because the 1.7 pF
-* gate of m6 is not small against cc. the smaller value leaves about 58 degrees at tt
+* rz is about 5.3 kohm at tt, near 7 / gm6 and not (1 + cl / cc) / gm6, because the 3 pF
+* gate of m6 is not small against cc. cc is 2 pF for the same reason
 xmz v1 vz cz vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcc out cz sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * nulling replica
 * m11 copies m6 at the same current density, so va follows v1, and m10 sets the overdrive of
@@ -32,7 +35,7 @@ xcc out cz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * lets it move from -9 % to +34 %
 xm8 vz vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm10 vz vz va vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm11 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xm11 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
 
 cw_v1 v1 vss 10f $ wire load estimate
 cw_out out vss 10f $ wire load estimate
