@@ -1,10 +1,18 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/top_stimulus.spice benches/settle_stimulus.spice benches/supply_stimulus.spice
+LAYOUTS := buffer_ota bias_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test pytest signoff clean
+CI_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,fs_hot_low
+CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss_cold_low_rc_low,tt_low,tt_high
+JOBS ?= 8
+FIXED_GATE := 1.2793
 
-all: build/dac8_ctrl.spice $(STIMULI)
+.PHONY: all layout plots test pytest signoff crossings headroom nulling clean
+
+all: build/dac8_ctrl.spice $(STIMULI) layout
 
 # register, synthesised to kit cells and typed out as spice
 build/dac8_ctrl.json: rtl/dac8_ctrl.sv scripts/synth_ctrl.tcl
@@ -23,6 +31,51 @@ benches/settle_stimulus.spice: benches/stimulus.py
 
 benches/supply_stimulus.spice: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py supply_stimulus "239:2 16:1" --period 4e-6 --output $@
+
+# drawn core; each script writes CELL.gds into the folder that it runs in
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	test -s $@
+
+# committed pictures of the drawn core
+plots: $(LAYOUTS:%=doc/plots/%.png)
+
+doc/plots/%.png: build/layout/%.gds scripts/plot_layout.py
+	mkdir -p doc/plots
+	$(PYTHON_EXE) scripts/plot_layout.py --width 560 $< $@
+
+# runs outside CI, from benches/crossings.toml; a missed row is printed in the table and the
+# target goes on, so that failures are recorded too
+crossings: all
+	mkdir -p build/reports
+	-signoff sim benches/crossings.toml linearity offset loop startup settle -j $(JOBS) --samples 0 \
+		--corner $(CROSSINGS) --out build/crossings > build/reports/crossings.log 2>&1
+	cat build/crossings/spec/table.md
+
+headroom: all
+	mkdir -p build/reports
+	-signoff sim benches/crossings.toml headroom --schematic -j $(JOBS) \
+		--corner $(CI_CORNERS),$(CROSSINGS) --out build/headroom > build/reports/headroom.log 2>&1
+	grep '^headroom ' build/reports/headroom.log
+	cat build/headroom/spec/table.md
+
+# the replica-biased nulling device against its gate held at the replica's tt value
+nulling: all build/buffer_ota_fixed_gate.spice
+	mkdir -p build/reports
+	-signoff sim benches/crossings.toml nulling loop --schematic -j $(JOBS) --corner $(CI_CORNERS) \
+		--out build/nulling/replica > build/reports/nulling_replica.log 2>&1
+	-signoff sim benches/crossings.toml nulling loop --schematic -j $(JOBS) --corner $(CI_CORNERS) \
+		-D buffer_schematic=build/buffer_ota_fixed_gate.spice --out build/nulling/fixed \
+		> build/reports/nulling_fixed.log 2>&1
+	grep -h '^nulling \|^loop ' build/reports/nulling_replica.log build/reports/nulling_fixed.log
+
+build/buffer_ota_fixed_gate.spice: cells/buffer_ota.spice
+	mkdir -p build
+	sed -e '/^xm8 /d' -e '/^xm10 /d' -e '/^xm11 /d' -e 's/^\.ends buffer_ota/vgate vz vss $(FIXED_GATE)\n&/' $< > $@
 
 test: pytest signoff
 

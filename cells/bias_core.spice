@@ -27,8 +27,4 @@ xst1d kick vss s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4
 xst2 kick vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * source on vbn, so it is reverse biased once the core runs
 xst3 vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-cw_vbn vbn vss 5f $ wire load estimate
-cw_vbp vbp vss 5f $ wire load estimate
-cw_kick kick vss 2f $ wire load estimate
 .ends bias_core

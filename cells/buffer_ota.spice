@@ -27,7 +27,9 @@ xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.
 * rz is about 5.3 kohm at tt, near 7 / gm6 and not (1 + cl / cc) / gm6, because the 3 pF
 * gate of m6 is not small against cc. cc is 2 pF for the same reason
 xmz v1 vz cz vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* cc in two halves, because the kit's mim cap is at most 30 um a side
+xcca out cz sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
+xccb out cz sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
 
 * nulling replica
 * m11 copies m6 at the same current density, so va follows v1, and m10 sets the overdrive of
@@ -36,8 +38,4 @@ xcc out cz sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xm8 vz vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm10 vz vz va vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm11 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=66 l=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
-
-cw_v1 v1 vss 10f $ wire load estimate
-cw_out out vss 10f $ wire load estimate
-cw_tail tail vss 5f $ wire load estimate
 .ends buffer_ota

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The architecture was reviewed twice before and during the first transistor cut. Each finding below
+The architecture was reviewed twice before and during the first transistor cut, and the first cut
+once at the crossings of the specification's ranges. Each finding below
 names the case that failed, the fix carried into the design, and the test or run that covers it.
 Rows whose covering part is not built yet are on ``signoff/pending``.
 
@@ -137,3 +138,50 @@ Second review
        at codes 16 and 239 in gain 2, and prints the window length when the output does not
        enter and stay in the band.
      - ``settling`` row
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut, with every row met at tt, ss_cold, ff_hot and ff_hot_low, was run outside CI at
+the crossings of the specification's ranges with the linearity, loop, offset and startup benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - At fs, 85 C, 1.62 V with resistors and capacitors low, INL is 2.51 LSB in gain 2 and
+       2.00 LSB in gain 1. At code 15 the output-side pair device has 0.117 V of source-drain
+       voltage against a vdsat of 0.149 V, and the loop crossover at code 16 falls to 1.5 MHz.
+       In this kit fs is slow NMOS against fast PMOS, the worst case for the pair's drain
+       headroom at the bottom of the input range.
+     - serious
+     - The corner fs_hot_low is locked. The mirror goes to 80/1 and the second stage to 720/1,
+       so that both pair drains sit level and about 45 mV lower at 37.5 mV in. The headroom
+       budget and what sizing cannot close are in the design notes.
+     - every row at fs_hot_low in CI, ``make headroom``, ``make crossings``
+   * - CR2
+     - At ff_hot_low in gain 2, code 16 reads 70.3 mV against 75 mV and INL bows to 0.385 LSB,
+       the same mechanism as CR1 in a milder form.
+     - minor
+     - Mended with CR1.
+     - ``inl`` row at ff_hot_low
+   * - CR3
+     - The nulling replica holds Rz near its typical value but does not follow 1/gm6, because the
+       second stage runs in weak inversion, and the comparison with a fixed gate left out the
+       low-supply hot corners.
+     - minor
+     - The comparison runs at all five CI corners from a committed target.
+     - ``make nulling``, design notes
+   * - CR4
+     - The bias current moves with the supply (14.1 to 15.5 uA between 1.62 and 1.98 V at ff,
+       85 C). No row binds it, but it sets slew, phase margin and supply current.
+     - minor
+     - Line sensitivity stated in the design notes. The mirror keeps L = 1, because the slew,
+       margin and supply figures leave room.
+     - ``startup`` bench operating points at the CI corners and crossings

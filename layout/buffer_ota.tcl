@@ -1,0 +1,387 @@
+snap internal
+drc off
+load buffer_ota -silent
+
+proc um {value} {
+    format %.3fum $value
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+proc hwire {x1 x2 y} {
+    rect m2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.18}]
+}
+
+proc vwire {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# device placement
+# the generator centres each device on its own origin, so the cell's box gives the centre
+proc place {name type w l nf x y} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0
+    select cell $name
+    set bbox [box values]
+    set half_w [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}]
+    set half_h [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]
+    move to [um [expr {$x - $half_w}]] [um [expr {$y - $half_h}]]
+    select clear
+    # gate pads sit 0.32 um beyond a pmos diffusion and 0.275 um beyond an nmos one
+    set gap [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set dev($name) [list $x $y $w $l $nf [expr {$l + 0.29}] $gap]
+}
+
+proc strip {name k} {
+    global dev
+    lassign $dev($name) x y w l nf pitch
+    expr {$x + ($k - $nf / 2.0) * $pitch}
+}
+
+proc finger {name i} {
+    global dev
+    lassign $dev($name) x y w l nf pitch
+    expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}
+}
+
+proc pad_y {name side} {
+    global dev
+    lassign $dev($name) x y w l nf pitch gap
+    set offset [expr {$w / 2.0 + $gap}]
+    expr {$side eq "top" ? $y + $offset : $y - $offset}
+}
+
+# gate pad of finger i tied to strip k below the device
+proc tie {name i k} {
+    global dev
+    lassign $dev($name) x y w l nf pitch
+    set xs [strip $name $k]
+    set xf [finger $name $i]
+    set yp [pad_y $name bottom]
+    set half [expr {($l - 0.04) / 2.0}]
+    rect m1 [expr {min($xs - 0.115, $xf - $half)}] [expr {$yp - 0.115}] [expr {max($xs + 0.115, $xf + $half)}] [expr {$yp + 0.115}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yp - 0.115}] [expr {$xs + 0.115}] [expr {$y - $w / 2.0 + 0.1}]
+}
+
+# one row: a via on every strip whose net has a track, a track per net, and
+# gates tied to a neighbouring strip of their own net where the finger beyond it
+# shares the gate, or brought to a pad via
+proc row {name strips gates tracks gate_sides} {
+    global dev ends
+    lassign $dev($name) x y w l nf pitch
+    foreach net [dict keys $tracks] {
+        set ends($name,$net) {}
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {[dict exists $tracks $net]} {
+            set xs [strip $name $k]
+            via1 $xs [expr {$y + [dict get $tracks $net]}]
+            lappend ends($name,$net) $xs
+        }
+    }
+    foreach net [dict keys $tracks] {
+        set xs [lsort -real $ends($name,$net)]
+        hwire [lindex $xs 0] [lindex $xs end] [expr {$y + [dict get $tracks $net]}]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set net [lindex $gates $i]
+        set left [expr {$net eq [lindex $strips $i] && ($i == 0 || $net eq [lindex $gates [expr {$i - 1}]])}]
+        set right [expr {$net eq [lindex $strips [expr {$i + 1}]] && ($i == $nf - 1 || $net eq [lindex $gates [expr {$i + 1}]])}]
+        if {$left} {
+            tie $name $i $i
+        } elseif {$right} {
+            tie $name $i [expr {$i + 1}]
+        } elseif {[dict get $gate_sides $net] ne "bar"} {
+            set side [dict get $gate_sides $net]
+            set xf [finger $name $i]
+            via1 $xf [pad_y $name $side]
+            lappend ends($name,gate_$net) $xf
+        }
+    }
+}
+
+# m2 bar over the gate vias of one net
+proc gate_bar {name net} {
+    global ends
+    set xs [lsort -real $ends($name,gate_$net)]
+    list [lindex $xs 0] [lindex $xs end]
+}
+
+# m1 rail over the top gate pads of every finger but the dummies
+proc gate_rail {name} {
+    global dev
+    lassign $dev($name) x y w l nf
+    set yp [pad_y $name top]
+    set half [expr {($l - 0.04) / 2.0}]
+    rect m1 [expr {[finger $name 1] - $half}] [expr {$yp - 0.115}] [expr {[finger $name [expr {$nf - 2}]] + $half}] [expr {$yp + 0.115}]
+}
+
+# strips and gates of a row from its drain sequence
+# every drain strip serves the two fingers beside it, sources sit between
+proc chain {drains source {end ""}} {
+    set strips [list $source $source]
+    foreach drain $drains {
+        lappend strips $drain $source
+    }
+    if {$end ne ""} {
+        lappend strips $end $end
+    } else {
+        lappend strips $source
+    }
+    return $strips
+}
+
+proc chain_gates {strips gate_of} {
+    set gates {}
+    set last [expr {[llength $strips] - 2}]
+    for {set i 0} {$i <= $last} {incr i} {
+        set left [lindex $strips $i]
+        set right [lindex $strips [expr {$i + 1}]]
+        if {$i == 0} {
+            lappend gates $left
+        } elseif {$i == $last} {
+            lappend gates $right
+        } elseif {[dict exists $gate_of $left]} {
+            lappend gates [dict get $gate_of $left]
+        } else {
+            lappend gates [dict get $gate_of $right]
+        }
+    }
+    return $gates
+}
+
+# tap band along one side, contacts kept clear of the corners
+proc band {diff contact x1 y1 x2 y2} {
+    set horizontal [expr {$y1 == $y2}]
+    set across [expr {$horizontal ? 0.085 : 0.0}]
+    set along [expr {$horizontal ? 0.0 : 0.085}]
+    set inset_x [expr {$horizontal ? 0.6 : 0.0}]
+    set inset_y [expr {$horizontal ? 0.0 : 0.6}]
+    rect $diff [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
+    rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
+    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$x1 - $along + $inset_x}] [expr {$y1 - $across + $inset_y}] [expr {$x2 + $along - $inset_x}] [expr {$y2 + $across - $inset_y}]
+    }
+}
+
+proc ring {diff contact x1 y1 x2 y2} {
+    band $diff $contact $x1 $y1 $x2 $y1
+    band $diff $contact $x1 $y2 $x2 $y2
+    band $diff $contact $x1 $y1 $x1 $y2
+    band $diff $contact $x2 $y1 $x2 $y2
+}
+
+# floorplan
+set y_a 2.0
+set y_b -9.5
+set y_c -22.2
+set y_d {-29.6 -37.5 -46.9 -54.8}
+set y_tap -42.2
+set y_e -61.2
+set ring_x 24.5
+set nwell_top 7.7
+set nwell_bottom -16.2
+set psub_top -18.0
+set psub_bottom -64.1
+set y_cap -77.6
+set edge 30.8
+
+array set trunk {v1 -26.0 va -27.2 vz -28.4 vbp -29.6 out 26.0 tail 27.2 d2 28.4}
+
+# pmos current sources in 8/1 fingers, the unit of the bias core's diode
+# xm7 and the tail share a centroid, xm8's single finger ends the row
+set drains_a {out out tail out tail out out}
+set strips_a [chain $drains_a vdd vz]
+set gates_a [chain_gates $strips_a {out vbp tail vbp vz vbp}]
+place sources pfet_01v8_lvt 8 1 [expr {[llength $strips_a] - 1}] 0 $y_a
+row sources $strips_a $gates_a {vdd 2.4 out 0.8 vz -0.8 tail -2.4} {vbp bar}
+
+# input pair, common centroid
+set drains_b {v1 d2 d2 v1 d2 v1 v1 d2}
+set strips_b [chain $drains_b tail]
+set gates_b [chain_gates $strips_b {v1 inp d2 inn}]
+place pair pfet_01v8_lvt 10 2 [expr {[llength $strips_b] - 1}] 0 $y_b
+row pair $strips_b $gates_b {tail 3.0 v1 0.0 d2 -3.0} {inp top inn bottom}
+
+# nmos mirror, interdigitated
+set drains_c {d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2}
+set strips_c [chain $drains_c vss]
+set gates_c [chain_gates $strips_c {d2 d2 v1 d2}]
+place mirror nfet_01v8_lvt 5 1 [expr {[llength $strips_c] - 1}] 0 $y_c
+row mirror $strips_c $gates_c {d2 1.5 vss 0.0 v1 -1.5} {d2 bar}
+
+# second stage, with the replica xm11 among its fingers
+# xm11 has eleven fingers, so one row ends on a single xm11 finger
+set drains_d {
+    {out out out out out out out va out out out out out out out out}
+    {out out out out out out out va out out out out out out out out}
+    {out out out out va out out out out out out out va out out out out}
+    {out out out out out out out out va out out out out out out out}
+}
+set index 0
+foreach drains $drains_d y $y_d end {"" va "" ""} {
+    set name stage[incr index]
+    set strips [chain $drains vss $end]
+    set gates [chain_gates $strips {out v1 va va}]
+    place $name nfet_01v8_lvt 6 1 [expr {[llength $strips] - 1}] 0 $y
+    row $name $strips $gates {vss 1.8 va 0.0 out -1.8} {v1 top}
+}
+
+# nulling device and replica diode
+place m10 nfet_01v8_lvt 0.42 1 1 -20.0 $y_e
+place mz nfet_01v8_lvt 2.5 1 1 -16.5 $y_e
+row m10 {va vz} {vz} {} {}
+row mz {v1 cz} {vz} {} {vz top}
+
+# compensation capacitor, two halves
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 22.63 l 22.63 nx 2 ny 1
+select cell cc
+set bbox [box values]
+move to [um [expr {-([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}]] [um [expr {$y_cap - ([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]]
+select clear
+
+# wells and taps
+rect nwell [expr {-$ring_x - 0.6}] [expr {$nwell_bottom - 0.6}] [expr {$ring_x + 0.6}] [expr {$nwell_top + 0.6}]
+ring nsd nsc [expr {-$ring_x}] $nwell_bottom $ring_x $nwell_top
+ring psd psc [expr {-$ring_x}] $psub_bottom $ring_x $psub_top
+
+# substrate taps across the middle of the second stage, for latch-up spacing
+band psd psc [expr {-$ring_x}] $y_tap $ring_x $y_tap
+
+# supplies to the rings
+foreach name {sources mirror stage1 stage2 stage3 stage4} offset {2.4 0.0 1.8 1.8 1.8 1.8} {
+    lassign $dev($name) x y
+    set y [expr {$y + $offset}]
+    hwire -$ring_x $ring_x $y
+    via1 -$ring_x $y
+    via1 $ring_x $y
+}
+
+# tracks and gate bars to the trunks
+proc strap {x y net} {
+    global trunk taps
+    hwire $x $trunk($net) $y
+    via2 $trunk($net) $y
+    lappend taps($net) $y
+}
+
+proc to_trunk {name net offset} {
+    global dev ends trunk
+    lassign $dev($name) x y
+    set xs $ends($name,$net)
+    set x [expr {$trunk($net) < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+    strap $x [expr {$y + $offset}] $net
+}
+
+to_trunk sources out 0.8
+to_trunk sources vz -0.8
+to_trunk sources tail -2.4
+to_trunk pair tail 3.0
+to_trunk pair v1 0.0
+to_trunk pair d2 -3.0
+to_trunk mirror v1 -1.5
+to_trunk mirror d2 1.5
+foreach name {stage1 stage2 stage3 stage4} {
+    to_trunk $name out -1.8
+    to_trunk $name va 0.0
+    lassign [gate_bar $name v1] x1 x2
+    strap $x2 [pad_y $name top] v1
+}
+
+# bias gates
+gate_rail sources
+set yp [pad_y sources top]
+via1 [finger sources 1] $yp
+strap [finger sources 1] $yp vbp
+
+# mirror gates to the diode drains
+gate_rail mirror
+set xg [finger mirror [expr {[lindex $dev(mirror) 4] - 2}]]
+set yp [pad_y mirror top]
+via1 $xg $yp
+strap $xg $yp d2
+
+# input gates
+lassign [gate_bar pair inp] x1 x2
+hwire -$edge $x2 [pad_y pair top]
+lassign [gate_bar pair inn] x1 x2
+hwire $x1 $edge [pad_y pair bottom]
+
+# replica diode
+lassign $dev(m10) x y
+via1 [strip m10 0] $y
+strap [strip m10 0] $y va
+via1 [strip m10 1] $y
+set yz [expr {$y + 1.6}]
+rect m2 [expr {[strip m10 1] - 0.13}] $y [expr {[strip m10 1] + 0.13}] $yz
+strap [strip m10 1] $yz vz
+
+# nulling device
+set yg [pad_y mz top]
+set yz [expr {$yg + 0.9}]
+rect m2 [expr {[finger mz 0] - 0.13}] $yg [expr {[finger mz 0] + 0.13}] $yz
+strap [finger mz 0] $yz vz
+
+set ys [expr {$y - 0.8}]
+via1 [strip mz 0] $ys
+strap [strip mz 0] $ys v1
+
+set xc [strip mz 1]
+via1 $xc [expr {$y + 0.6}]
+rect m2 [expr {$xc - 0.13}] [expr {$y - 0.6}] [expr {$xc + 0.13}] [expr {$y + 0.6}]
+via2 $xc [expr {$y - 0.6}]
+vwire $xc [expr {$y - 0.6}] [expr {$y_cap + 11.0}]
+
+# trunks
+set y_bus [expr {$y_cap + 12.4}]
+lappend taps(out) $y_bus
+lappend taps(vbp) $y_e
+foreach net [array names taps] {
+    vwire $trunk($net) [tcl::mathfunc::min {*}$taps($net)] [tcl::mathfunc::max {*}$taps($net)]
+}
+via3 $trunk(out) $y_bus
+
+# capacitor plates: bottoms joined across the gap, tops brought up to the out bus
+rect m3 -1.0 [expr {$y_cap - 5.0}] 1.0 [expr {$y_cap + 5.0}]
+foreach x {-13.0 12.0} {
+    rect m4 [expr {$x - 1.0}] [expr {$y_cap + 10.0}] [expr {$x + 1.0}] [expr {$y_bus + 0.25}]
+}
+rect m4 -14.0 [expr {$y_bus - 0.25}] [expr {$trunk(out) + 0.2}] [expr {$y_bus + 0.25}]
+
+# ports
+proc pin {net layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+}
+pin inp m2 [expr {-$edge + 0.2}] [pad_y pair top]
+pin inn m2 [expr {$edge - 0.2}] [pad_y pair bottom]
+pin vbp m3 $trunk(vbp) $y_e
+pin out m3 $trunk(out) [expr {$y_bus + 1.0}]
+pin vdd m1 -$ring_x $nwell_top
+pin vss m1 -$ring_x $psub_bottom
+
+select top cell
+gds write buffer_ota
+quit -noprompt
