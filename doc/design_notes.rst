@@ -1,23 +1,215 @@
 Design notes
 ============
 
-These notes keep the failures met while the first transistor cut was designed, each with its cause
-and fix, and the runs that back the design choices. Every figure is from the schematic with
-estimated wire loads. Runs named ``signoff sim`` were made with
-``signoff sim signoff/dac8.toml BENCH --corner CORNER``. Runs named scratch were plain ngspice decks
-outside the repository, with the same model files, and are not repeated by CI.
+These notes keep the runs that back the design choices and the failures met on the way, each with
+its cause and fix. The buffer_ota and bias_core cells are drawn, and every ``signoff sim`` run on
+``signoff/dac8.toml`` below simulates their extraction, with the ladder, switches, gain network and
+register from their schematics. Runs with ``--schematic`` use the schematics throughout. Runs named
+scratch were plain ngspice decks or copies of the project outside the repository, with the same
+model files, and are not repeated by CI. Unless a run names another commit, it was made on commit
+7839560.
+
+Input range at the fs corner
+----------------------------
+
+At code 16 the ladder sits at 37.5 mV and the output-side pair device's drain is the second-stage
+gate (v1), the other one's the mirror's diode (d2). At code 239 the ladder sits at 560 mV and the
+tail must stay out of its linear region. Both ends share the pair's source-gate voltage, so the
+headroom at the two ends of the range sums to
+
+   vdd - 522.5 mV - (Vsg at the top - Vsg at the bottom) - max(v1, d2) - vdsat(pair) - vdsat(tail)
+
+where the bottom is worst at fs, 85 C, 1.62 V and the top at sf, -40 C, 1.62 V. With the pair's
+n-well at vdd the body effect makes Vsg larger at the bottom than at the top, which helps both ends.
+The design target is 50 mV over each device's own vdsat at both ends, a sum of 100 mV.
+
+.. list-table:: Headroom budget, mV (``make headroom``, schematic)
+   :header-rows: 1
+
+   * - Term
+     - First cut
+     - Now
+   * - vdd
+     - 1620
+     - 1620
+   * - input range
+     - -522.5
+     - -522.5
+   * - Vsg at sf_cold_low, code 239, less Vsg at fs_hot_low, code 16
+     - -275
+     - -275
+   * - max(v1, d2) at fs_hot_low, code 16
+     - -498
+     - -451
+   * - vdsat of the pair at fs_hot_low
+     - -160
+     - -158
+   * - vdsat of the tail at sf_cold_low
+     - -101
+     - -101
+   * - sum of the two margins
+     - 64
+     - 112
+   * - margin at the bottom (pair), at the top (tail)
+     - -68, 129
+     - -17, 129
+
+The first cut had its mirror at 40/2 and its second stage at 360/1, which put d2 about 20 mV above
+v1 and both near 0.5 V at fs, 85 C. The mirror is now 80/1 at the same area, which lowers d2 by
+47 mV, and the second stage 720/1, which brings v1 level with d2 at code 16 in gain 1, where the
+second stage is in its linear region. With both drains level the two pair devices stay alike even
+near the edge of saturation, and the offset that a pair in its linear region adds cancels to first
+order. Cc went from 1.48 to 2.05 pF for the larger second-stage gate (3.0 pF at tt).
+
+The sum now closes, but its split does not. Moving headroom from the top to the bottom needs a
+larger pair Vsg at both ends, which only a denser pair gives, and in moderate inversion its vdsat
+rises almost as fast. Scratch runs of the headroom deck with the pair at 56/2.86 and 40/4 (same
+area, with the mirror at 80/1 and the second stage at 360/1) raised the bottom by 9 and 17 mV and
+cost the top 27 and 60 mV. A regular-threshold pfet_01v8 pair moves Vsg by about 0.4 V, past the
+top's room. So the pair stays 17 mV below its vdsat at code 16 at fs_hot_low. The limit that binds
+there is INL, which is met (0.80 LSB in gain 1, below), and the missed target stands in
+``signoff/pending``. Changing the second stage's structure to lower v1 was not pursued, because
+the specification fixes a PMOS pair over a low-threshold NMOS mirror.
+
+Other sizings tried in scratch copies at fs_hot_low (``signoff sim`` with ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - INL gain 1, gain 2 (LSB)
+   * - first cut (mirror 40/2, M6 360/1)
+     - 2.00, 2.51
+   * - mirror 80/1
+     - 2.78, 1.28
+   * - mirror 80/1, pair 160/1
+     - 6.22, 3.63
+   * - mirror 56/1.4
+     - 2.16, 0.39
+   * - mirror 80/1, M6 720/1 (the design)
+     - 0.74, 0.76
+   * - the same with M7 64/1
+     - 0.43, 1.19
+   * - the same with M7 48/1
+     - 0.94, 1.64
+
+A pair at 160/1 has a lower vdsat but also a lower Vsg and loses more at the bottom. A smaller M7
+lowers v1 below d2, which bends gain 2 the other way.
+
+.. list-table:: Headroom at both ends of the input range, mV (``make headroom``, schematic, worse gain)
+   :header-rows: 1
+
+   * - Corner
+     - Pair Vsd, code 16
+     - Pair vdsat
+     - Pair margin
+     - Tail Vsd, code 239
+     - Tail vdsat
+     - Tail margin
+   * - tt
+     - 346
+     - 107
+     - 239
+     - 572
+     - 151
+     - 421
+   * - ss_cold
+     - 414
+     - 72
+     - 342
+     - 279
+     - 100
+     - 179
+   * - ff_hot
+     - 286
+     - 147
+     - 140
+     - 849
+     - 209
+     - 639
+   * - ff_hot_low
+     - 235
+     - 145
+     - 90
+     - 553
+     - 203
+     - 350
+   * - fs_hot_low
+     - 141
+     - 158
+     - -17
+     - 598
+     - 216
+     - 382
+   * - ss, 85 C, 1.62 V
+     - 329
+     - 122
+     - 206
+     - 433
+     - 169
+     - 264
+   * - sf, -40 C, 1.62 V
+     - 511
+     - 72
+     - 439
+     - 230
+     - 101
+     - 129
+   * - sf, 85 C, 1.62 V
+     - 425
+     - 118
+     - 307
+     - 392
+     - 162
+     - 230
+   * - fs, -40 C, 1.62 V
+     - 216
+     - 91
+     - 125
+     - 451
+     - 129
+     - 322
+   * - ff, 85 C, 1.62 V, R and C high
+     - 229
+     - 126
+     - 103
+     - 577
+     - 174
+     - 403
+   * - ss, -40 C, 1.62 V, R and C low
+     - 417
+     - 81
+     - 336
+     - 263
+     - 116
+     - 147
+   * - tt, 1.62 V
+     - 319
+     - 106
+     - 213
+     - 426
+     - 148
+     - 278
+   * - tt, 1.98 V
+     - 371
+     - 108
+     - 263
+     - 720
+     - 154
+     - 567
 
 Buffer and nulling resistor
 ---------------------------
 
 The nulling resistor Mz (nfet_01v8_lvt 2.5/1) takes its gate from a replica branch: a 5 uA copy
 of the bias current flows through a small diode (M10, 0.42/1) stacked on a copy of the second
-stage at its own current density (M11, 33/1). The replica sets Mz's overdrive from the second
+stage at its own current density (M11, 66/1). The replica sets Mz's overdrive from the second
 stage's gate voltage, so Rz holds its value over process, supply and temperature.
 
-The table compares the replica with Mz's gate tied to a fixed 1.3107 V, the replica's value at tt.
-Rz is 1/gds of Mz at a 0.3 V input in gain 1. Phase margin and crossover are for gain 1 at code
-128, from the loop bench deck run in scratch with each gate connection.
+``make nulling`` compares the replica with Mz's gate tied to a fixed 1.2793 V, the replica's value
+at tt (the fixed-gate buffer is typed out into ``build/`` from the cell by a sed line in the
+Makefile). Both runs use the schematics. Rz is 1/gds of Mz at a 0.3 V input in gain 1. The phase
+margin is the worst over both gains and codes 16, 128 and 239 (loop bench).
 
 .. list-table::
    :header-rows: 1
@@ -26,88 +218,281 @@ Rz is 1/gds of Mz at a 0.3 V input in gain 1. Phase margin and crossover are for
      - gm6 (mS)
      - Rz, replica (kohm)
      - Rz, fixed (kohm)
-     - PM and crossover, replica
-     - PM and crossover, fixed
+     - Phase margin, replica (deg)
+     - Phase margin, fixed (deg)
    * - tt
-     - 1.33
-     - 5.31
-     - 5.30
-     - 71.2 deg, 13.7 MHz
-     - 71.2 deg, 13.7 MHz
+     - 1.40
+     - 5.25
+     - 5.26
+     - 74.1
+     - 74.1
    * - ss_cold
-     - 1.06
-     - 5.61
-     - 7.10
-     - 74.2 deg, 10.5 MHz
-     - 77.4 deg, 11.9 MHz
+     - 1.13
+     - 5.53
+     - 7.26
+     - 77.0
+     - 80.3
    * - ff_hot
-     - 1.64
-     - 5.08
-     - 4.91
-     - 67.0 deg, 17.3 MHz
-     - 66.7 deg, 17.0 MHz
+     - 1.72
+     - 5.04
+     - 4.81
+     - 70.1
+     - 69.5
    * - ff_hot_low
-     - 1.48
-     - 5.49
-     - 4.83
-     - not run
-     - not run
+     - 1.56
+     - 5.43
+     - 4.75
+     - 69.4
+     - 67.5
+   * - fs_hot_low
+     - 1.60
+     - 5.22
+     - 6.88
+     - 67.9
+     - 69.3
 
-The replica holds Rz within 6 % of its tt value, where the fixed gate lets it move from -9 % to
-+34 %. Note that Rz does not follow 1/gm6, which moves by -20 % to +23 % because M6 runs in weak
-inversion. The margin is flat for Rz between about 5 and 7 kohm, so at this operating point the
-replica moves the phase margin by at most 3 degrees against a fixed gate (in gain 2 at code 128,
-78.7 against 81.9 degrees at ss_cold and 70.4 against 70.0 at ff_hot).
+The replica holds Rz within -4 % and +5 % of its tt value, where the fixed gate lets it move from
+-10 % to +38 %. Note that Rz does not follow 1/gm6, which moves by -20 % to +23 % because M6 runs
+in weak inversion. The margin is flat for Rz between about 5 and 7 kohm, so the replica moves the
+phase margin by at most 3.3 degrees against a fixed gate, and the fixed gate is not worse than the
+replica by more than 1.9 degrees (ff_hot_low) at any CI corner.
+
+Bias core
+---------
+
+The bias core is a beta multiplier with K = 4 and a 16.7 kohm res_high_po resistor. Its supply
+current (both branches and the start-up pull-up, startup bench operating points) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature
+     - 1.62 V (uA)
+     - 1.80 V (uA)
+     - 1.98 V (uA)
+   * - tt, 27 C
+     - 9.99
+     - 10.64
+     - 11.29
+   * - ff, 85 C
+     - 14.07
+     -
+     - 15.54
+
+The line sensitivity is about 34 %/V at tt and 29 %/V at ff, 85 C, because the drains of xm3 and
+of the K units follow the supply while xm4 and xm1 are diodes. Over the CI corners the current
+ranges from 6.9 uA (ss_cold) to 15.5 uA (ff_hot). The mirror keeps L = 1. A longer mirror would
+lower the sensitivity, but supply current (95.7 uA at tt against 160 uA), phase margin and
+settling leave room at every corner, so it was not needed.
 
 Linearity
 ---------
 
-Runs: ``signoff sim signoff/dac8.toml linearity --corner CORNER --samples 0`` at tt and
-ff_hot_low, and ``--samples 100`` at ss_cold, all on the schematic.
+Runs: ``signoff sim signoff/dac8.toml linearity top --samples 0`` at the five CI corners, with the
+extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain
+     - DNL gain 1, gain 2 (LSB)
+     - INL gain 1, gain 2 (LSB)
+     - Whole-circuit INL (LSB)
+   * - tt
+     - 0.096, 0.096
+     - 0.136, 0.092
+     - 0.083
+   * - ss_cold
+     - 0.087, 0.088
+     - 0.114, 0.089
+     - 0.043
+   * - ff_hot
+     - 0.107, 0.108
+     - 0.242, 0.102
+     - 0.166
+   * - ff_hot_low
+     - 0.107, 0.108
+     - 0.272, 0.105
+     - 0.203
+   * - fs_hot_low
+     - 0.170, 0.113
+     - 0.800, 0.667
+     - 0.731
+
+fs_hot_low is the corner that binds, for the reasons in the first section. The same deck with the
+schematic buffer gave 0.74 and 0.76 LSB there. The extracted second stage is drawn in 6/1 fingers,
+whose current per um differs a little from one 720/1 device, which moves v1 against d2.
+
+Without mismatch the largest DNL steps at the other corners, about 0.09 to 0.11 LSB, fall where bit
+0 toggles under many set bits. They come mostly from the 100 ohm reference source, whose drop
+changes with the current that the code draws: a tt gain 1 deck of the first cut run in scratch with
+the source at 1 mohm had its largest DNL step at 0.038 LSB. The switches, in a scratch operating
+point at ss_cold with 4 uA through each, are 72.6 ohm (to the reference) and 74.3 ohm (to ground),
+about 0.05 % of a 2R leg.
+
+Crossings
+---------
+
+``make crossings`` runs the linearity, offset, loop, startup and settle benches once at the
+crossings of the specification's ranges, from ``benches/crossings.toml``, whose corners stay out of
+the configurations that CI runs. Resistors and capacitors are nominal unless stated. Every figure
+is met. Offset is the systematic input-referred offset without mismatch, and the other figures are
+the worst over both gains and the bench's codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
      - DNL (LSB)
      - INL (LSB)
+     - Offset (mV)
+     - Phase margin (deg)
+     - Start-up (us)
+     - Settling (us)
+   * - ss, 85 C, 1.62 V
+     - 0.093
+     - 0.188
+     - -0.63
+     - 73.0
+     - 0.03
+     - 0.333
+   * - sf, -40 C, 1.62 V
+     - 0.099
+     - 0.124
+     - -0.39
+     - 74.4
+     - 0.03
+     - 0.367
+   * - sf, 85 C, 1.62 V
+     - 0.093
+     - 0.183
+     - -0.64
+     - 74.0
+     - 0.03
+     - 0.340
+   * - fs, -40 C, 1.62 V
+     - 0.099
+     - 0.119
+     - -0.47
+     - 72.6
+     - 0.03
+     - 0.340
+   * - ff, 85 C, 1.62 V, R and C high
+     - 0.081
+     - 0.221
+     - -0.72
+     - 77.2
+     - 0.05
+     - 0.404
+   * - ss, -40 C, 1.62 V, R and C low
+     - 0.117
+     - 0.145
+     - -0.40
+     - 68.9
+     - 0.01
+     - 0.283
+   * - tt, 1.62 V
+     - 0.096
+     - 0.142
+     - -0.55
+     - 73.7
+     - 0.03
+     - 0.336
+   * - tt, 1.98 V
+     - 0.096
+     - 0.136
+     - -0.55
+     - 74.6
+     - 1.86
+     - 0.303
+
+The run took 3 min 47 s on 8 cores. The first cut, run the same way at fs, 85 C, 1.62 V before
+that corner was locked, missed INL (2.51 LSB in gain 2), as the design review records.
+
+Drawn core
+----------
+
+buffer_ota and bias_core are Magic Tcl scripts in ``layout/`` that place the kit's device
+generators (``make layout`` writes the GDS into ``build/layout``). Each has its own analog
+configuration, whose row simulates the extracted cell with its neighbours from their schematics,
+and whose DRC (KLayout's deck and Magic's full rules) and LVS must pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Matching
+     - Area (um2)
+     - Wiring (fF)
+   * - buffer_ota
+     - PMOS current sources in 8/1 fingers, the bias diode's unit. Pair in 10/2 fingers, common
+       centroid with dummies. Mirror in 5/1 fingers, interdigitated with dummies. M6 and M11 in
+       6/1 fingers, M11's eleven fingers spread among M6's 120. Cc as two 22.63 um MIM squares.
+       Substrate ring and a tap band across the second stage, n-tap ring round the n-well.
+     - 6026
+     - 708
+   * - bias_core
+     - K units round M1 in one row with dummies. xm4 and xm3 as single 8/1 fingers side by side
+       with dummies. Resistor as one res_high_po snake of four 18.21 um segments. Substrate ring
+       and n-tap ring.
+     - 1121
+     - 90
+
+Rows on the schematic against the extracted core, from ``signoff sim signoff/dac8.toml settle loop
+startup supply offset`` with and without ``--schematic`` (offset with 50 mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (us)
+     - Phase margin (deg)
+     - Start-up (us)
+     - Offset sigma (mV)
+     - Supply current (uA)
    * - tt
-     - 1, 2
-     - 0.096, 0.096
-     - 0.122, 0.091
+     - 0.291, 0.318
+     - 74.1, 74.2
+     - 1.03, 1.03
+     - 1.34, 1.59
+     - 96.7, 95.7
    * - ss_cold
-     - 1, 2
-     - 0.087, 0.088
-     - 0.108, 0.086
+     - 0.361, 0.368
+     - 77.0, 76.4
+     - 0.05, 0.05
+     - 1.31, 1.54
+     -
+   * - ff_hot
+     - 0.249, 0.265
+     - 70.1, 70.4
+     - 1.85, 1.85
+     - 1.36, 1.62
+     -
    * - ff_hot_low
-     - 1, 2
-     - 0.108, 0.110
-     - 0.285, 0.385
+     - 0.265, 0.283
+     - 69.4, 69.7
+     - 0.01, 0.01
+     - 1.37, 1.63
+     -
+   * - fs_hot_low
+     - 0.277, 0.297
+     - 67.9, 69.0
+     - 0.00, 0.01
+     - 1.38, 1.66
+     -
 
-Without mismatch the largest DNL steps, about 0.09 LSB, fall where bit 0 toggles under many set
-bits (codes 193, 209, 224, 225, 232, 233). They come mostly from the 100 ohm reference source, whose
-drop changes with the current that the code draws: the tt gain 1 deck run in scratch with the
-source at 1 mohm instead has its largest DNL step at 0.038 LSB, at code 128, and 0.019 LSB
-after that. The switches, in a scratch operating point at ss_cold with 4 uA through each, are
-72.6 ohm (to the reference) and 74.3 ohm (to ground), about 0.05 % of a 2R leg.
-
-Codes 16 to 40 in gain 1 at ff_hot_low, the case where the second stage runs nearest its linear
-region: INL from -0.285 to 0 LSB and DNL at most 0.072 LSB (ff_hot_low run above, codes 16 to 40
-of its gain 1 sweep). Code 16 reads 36.57 mV against 37.5 mV ideal, with the LSB at 2.342 mV.
-
-Mismatch at ss_cold in gain 1, 100 samples with the kit's fixed-seed mismatch: all 100 are
-monotonic with DNL within 0.5 LSB; DNL from 0.084 to 0.263 LSB and INL from 0.101 to 0.232 LSB.
-The run took 73 minutes of CPU (9 min 41 s on 8 cores), the longest part of CI.
+Each pair of figures is schematic, then extracted. Settling is 2 to 9 % slower after extraction.
+The offset sigma is 17 to 20 % higher from the extracted netlist, where every finger of the pair
+and mirror takes its own mismatch draw. It stays below the 2 mV limit at every corner.
 
 Whole-circuit bench CPU time
 ----------------------------
 
 Each whole-circuit bench was run alone at each corner with
-``/usr/bin/time signoff sim signoff/dac8.toml BENCH --corner CORNER``, twelve runs at once on 8
-cores, on the schematic with the typed-out register. The table gives user CPU seconds of the
-whole command (ngspice and the measurement script). Every one is under the 5 minutes a corner
-that the plan allows.
+``/usr/bin/time signoff sim signoff/dac8.toml BENCH --corner CORNER``, eight runs at once on 8
+cores, with the extracted core and the typed-out register. The table gives user CPU seconds of the
+whole command (extraction, ngspice and the measurement script). Every one is under the 5 minutes a
+corner that the plan allows.
 
 .. list-table::
    :header-rows: 1
@@ -117,21 +502,25 @@ that the plan allows.
      - ss_cold
      - ff_hot
      - ff_hot_low
+     - fs_hot_low
    * - top (``tran 10n 40.5u``)
-     - 29.1
-     - 34.0
-     - 33.7
-     - 31.9
+     - 48.7
+     - 45.3
+     - 41.2
+     - 49.5
+     - 37.9
    * - settle (``tran 5n 9.5u``, second chain at DC)
-     - 23.3
-     - 20.5
-     - 20.9
-     - 19.0
+     - 33.5
+     - 36.8
+     - 34.6
+     - 30.0
+     - 25.2
    * - supply (``tran 10n 8.5u``)
-     - 8.6
-     - 8.7
-     - 8.7
-     - 7.7
+     - 10.1
+     - 9.5
+     - 10.9
+     - 10.2
+     - 9.9
 
 CI: ``.ci/run`` on a clean clone of commit 0e0a614 with an empty HOME on 2026-12-25: ``make test``
 took 379 s on 8 cores, of which sign-off's spec check took 370 s and the planted fault 1 s. The
@@ -153,10 +542,9 @@ Register loads lost at ff_hot
 Code 16 in gain 1 high at ff_hot_low
    With the second stage M6 at 120/1 and its source M7 at 96/1, code 16 in gain 1 came out
    11 mV high at ff_hot_low (scratch run of the buffer alone). Cause: M6 ran in its linear
-   region at the 37.5 mV output and pushed the pair out of saturation. Fix: M6 360/1, M7 80/1
-   and the replica's M11 33/1, a lower current density, after which the error was +0.08 mV.
-   The plan's 240/2 for M6 would have put about 4.6 pF on the first-stage output, so the
-   second stage departs from it.
+   region at the 37.5 mV output and pushed the pair out of saturation. Fix in the first cut: M6
+   360/1, M7 80/1 and the replica's M11 33/1, a lower current density, after which the error was
+   +0.08 mV. M6 is now 720/1 and M11 66/1, for the fs corner.
 
 Phase margin low with the textbook nulling resistor
    Rz = (1 + CL/Cc) / gm6, about 2.1 kohm (Mz 6/1), gave 58 degrees in gain 1 at tt (scratch
@@ -196,3 +584,45 @@ Dead core voided the start-up deck
    the fault run of ``.ci/run`` on commit 0e0a614 the core never starts at ss_cold (20 us, the row fails),
    starts late at tt (4.22 us against 1.03 us), and starts as before at ff_hot (1.83 us) and
    ff_hot_low (0 us).
+
+Pair out of saturation at fs, 85 C
+   At fs, 85 C, 1.62 V with resistors and capacitors low the first cut gave INL 2.51 LSB in gain 2
+   and 2.00 LSB in gain 1. Cause: slow NMOS raise the mirror's and the second stage's gate
+   voltages while fast PMOS lower the pair's Vsg, so the pair left saturation below about code 60
+   and its offset changed with the code. Fix: mirror 80/1 and M6 720/1, as in the first section.
+
+Mirror alone made gain 1 worse
+   With only the mirror at 80/1, gain 1 at fs_hot_low went from 2.00 to 2.78 LSB. Cause: d2 fell
+   below v1, so the output-side pair device was the one out of saturation. Fix: M6 at 720/1 as
+   well, which lowered v1 to d2.
+
+Neighbours listed in an analog configuration
+   The first analog configurations listed the bias core, gain network or buffer as cells without
+   a layout, and their rows were then judged on the schematic. Fix: each configuration lists its
+   drawn cell alone and its bench includes the neighbours' schematics itself.
+
+Metal1 spacing at the pair's dummy
+   The right-hand dummy's gate tie reached the inner source strip and came 0.05 um from the next
+   finger's gate pad (both DRC decks). Fix: a gate is tied only to a strip whose far finger shares
+   that gate.
+
+Latch-up spacing in the second stage
+   Magic's LU.2 rule flagged NMOS diffusion in the middle of the second stage more than 15 um from
+   a substrate tap. Fix: a tap band across the second stage.
+
+Narrow PMOS fingers drew more current
+   With the buffer's current sources in 4/1 fingers, the supply current at tt was 107.3 uA
+   against 94.0 uA for its schematic, and with the bias core's diode in 2/1 fingers it was 71.0 uA
+   and settling at ss_cold rose to 0.545 us. Cause: a narrow pfet_01v8_lvt finger carries more
+   current per um than a wide one, so mirrors between fingers of different widths lose their
+   ratio. Fix: every PMOS that mirrors vbp, the bias diode included, uses 8/1 fingers. The supply
+   current is then 95.7 uA.
+
+Snake resistor four times too long
+   The bias resistor drawn as a four-segment snake with l = 71.25 extracted at 283.41 um. Cause:
+   the generator takes a snake's l for each segment. Fix: 18.21 um a segment, which extracts as
+   71.25 um.
+
+Label moved off its metal
+   The out label placed over the via3 at the end of the buffer's out trunk landed on via3, not
+   metal3. Fix: the label sits 1 um up the trunk.

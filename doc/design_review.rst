@@ -2,9 +2,9 @@ Design review
 =============
 
 The architecture was reviewed twice before and during the first transistor cut, and the first cut
-once at the crossings of the specification's ranges. Each finding below
-names the case that failed, the fix carried into the design, and the test or run that covers it.
-Rows whose covering part is not built yet are on ``signoff/pending``.
+once more at the crossings of the specification's ranges. Each finding below names the case that
+failed, the fix carried into the design, and the test or run that covers it. Rows whose covering
+part is not built yet are on ``signoff/pending``.
 
 First review
 ------------
@@ -49,13 +49,14 @@ First review
      - serious
      - Absolute targets from a DC operating point at code 128. The run length is printed when
        a target is never met.
-     - ``startup`` row, and the planted fault that removes the start-up branch (pending)
+     - ``startup`` row, and the planted fault that removes the start-up branch
    * - DR6
      - Drawing only the pair, Mz, Cc, replica and bias leaves the second stage, mirror and
        output source on estimated parasitics, though they set the non-dominant poles.
      - serious
      - The whole buffer_ota and bias_core are drawn and extracted.
-     - analog configurations of the drawn core (pending)
+     - ``signoff/buffer_ota.toml`` and ``signoff/bias_core.toml`` (DRC, LVS, extraction), and
+       every dac8 bench on the extracted core
    * - DR7
      - A freely running 50 MHz clock over 50 us of whole-circuit transient costs 10 to 20
        minutes a corner.
@@ -67,7 +68,7 @@ First review
        37 mV has less room than at ff_hot_low.
      - minor
      - Tail vdsat at most 0.15 V. fs and sf crossings added.
-     - ``make crossings`` (pending)
+     - ``make crossings``, ``make headroom``
    * - DR9
      - A magnitude printed for the offset row spreads by 0.6 sigma and reads a true 3.3 mV
        as 2.0 mV.
@@ -126,10 +127,11 @@ Second review
      - Settling, phase margin and start-up are required on extracted layout, but kind models
        judges whatever netlist it is given, so the schematic could pass them.
      - serious
-     - Once the core is drawn, settle, loop and startup take the extracted buffer_ota and
-       bias_core together at every corner, and a missing extraction fails. Until then the
-       three rows are judged on the schematic and the layout is on the pending list.
-     - ``buffer_ota_layout`` on ``signoff/pending``
+     - The core is drawn, and every dac8 bench (settle, loop and startup among them) takes the
+       extracted buffer_ota and bias_core at every corner. A missing layout leaves the row
+       unmeasured, which fails.
+     - settle, loop and startup benches in ``signoff/dac8.toml``, whose buffer_ota and
+       bias_core carry ``layout`` keys
    * - R2-4
      - Settling measured against the end of a short window reads a tail that misses the band as
        settled.
