@@ -23,7 +23,7 @@ where the bottom is worst at fs, 85 C, 1.62 V and the top at sf, -40 C, 1.62 V. 
 n-well at vdd the body effect makes Vsg larger at the bottom than at the top, which helps both ends.
 The design target is 50 mV over each device's own vdsat at both ends, a sum of 100 mV.
 
-.. list-table:: Headroom budget, mV (``make headroom``, schematic)
+.. list-table:: Headroom budget in gain 2, mV (now from ``make headroom``, the first cut from a scratch deck)
    :header-rows: 1
 
    * - Term
@@ -36,19 +36,19 @@ The design target is 50 mV over each device's own vdsat at both ends, a sum of 1
      - -522.5
      - -522.5
    * - Vsg at sf_cold_low, code 239, less Vsg at fs_hot_low, code 16
-     - -275
+     - -268
      - -275
    * - max(v1, d2) at fs_hot_low, code 16
      - -498
      - -451
    * - vdsat of the pair at fs_hot_low
-     - -160
+     - -170
      - -158
    * - vdsat of the tail at sf_cold_low
      - -101
      - -101
    * - sum of the two margins
-     - 64
+     - 61
      - 112
    * - margin at the bottom (pair), at the top (tail)
      - -68, 129
@@ -522,10 +522,13 @@ corner that the plan allows.
      - 10.2
      - 9.9
 
-CI: ``.ci/run`` on a clean clone of commit 0e0a614 with an empty HOME on 2026-12-25: ``make test``
-took 379 s on 8 cores, of which sign-off's spec check took 370 s and the planted fault 1 s. The
-same benches took 646 s in an earlier ``.ci/run`` on another machine of this kind; the time
-varies with the machine. The 100-sample linearity run at ss_cold is the largest part.
+CI: ``.ci/run`` on a clean clone of commit f149f6c with an empty HOME on 2026-12-25: ``make test``
+took 1363 s on 8 cores, of which sign-off's spec check on ``signoff/dac8.toml`` took 1337 s, its
+planted fault 8 s, and the two analog configurations about 10 s each. The 110 linearity runs (100
+mismatch samples at ss_cold and ten corner runs) took 92 s each at the median, about 10,000 CPU
+seconds in all, twice their time with the schematic buffer, because the extracted buffer has 210
+transistors (dummies included) and its wiring capacitance. The same CI run on commit 0e0a614, with
+every block from its schematic and four corners, took 379 s.
 
 Failures and fixes
 ------------------
@@ -580,10 +583,12 @@ Dead core voided the start-up deck
    With the start-up branch removed, the first start-up deck printed nothing when its operating
    point failed or the core stayed dead. Fix: the targets are computed as vectors, the
    operating point is checked, and the bench prints 20 us, the run's length, when a target is
-   never met. The planted fault ``tests/faults/no_startup_branch.patch`` removes the branch; in
-   the fault run of ``.ci/run`` on commit 0e0a614 the core never starts at ss_cold (20 us, the row fails),
-   starts late at tt (4.22 us against 1.03 us), and starts as before at ff_hot (1.83 us) and
-   ff_hot_low (0 us).
+   never met. The planted fault ``tests/faults/no_startup_branch.patch`` removes the branch from
+   the schematic and from the layout script, and its entry rebuilds the layout, so the fault run
+   simulates the extracted core without its branch. In the fault run of ``.ci/run`` on commit
+   f149f6c the core never starts at ss_cold (20 us, the row fails), starts a little later at tt
+   (1.11 us against 1.03 us), and starts as before at ff_hot (1.85 us), ff_hot_low and
+   fs_hot_low (0.01 us).
 
 Pair out of saturation at fs, 85 C
    At fs, 85 C, 1.62 V with resistors and capacitors low the first cut gave INL 2.51 LSB in gain 2

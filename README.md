@@ -6,6 +6,8 @@ code and the range, NMOS switches tie each 2R leg of a res_high_po ladder to a 0
 to ground, and a two-stage Miller OTA buffers the ladder output at a gain of 1 (2.344 mV steps) or
 2 (4.688 mV steps) into 2 pF. The OTA's zero-nulling resistor is a triode NMOS whose gate is set by
 a replica branch on the constant-gm bias, so that the nulling zero follows process and supply.
+The buffer and its bias core are drawn from the kit's device generators and signed off on their
+extracted layout.
 
 ```
  code[7:0] range        +-----------+  q[7:0]  +----------------+  leg[7:0]  +-----------+  lad
@@ -27,40 +29,56 @@ a replica branch on the constant-gm bias, so that the nulling zero follows proce
 
 ## Results
 
-All figures are from the schematic (hand-written cells with estimated wire loads, the register
-typed out from Yosys), worst over the corners tt, ss_cold, ff_hot and ff_hot_low, from the run
-`signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 0e0a614 on
-2026-12-25 (verdict SIGNOFF OPEN; `make test` took 379 s on 8 cores). No layout is drawn yet, so no figure is from
-extracted layout, and the model is not written.
+The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
+run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit f149f6c on
+2026-12-25 (verdict SIGNOFF OPEN, `make test` took 1363 s on 8 cores). "Extracted core" means
+that buffer_ota and bias_core were simulated from their drawn and extracted layout, with the
+ladder, switches, gain network and register from their schematics (the register typed out from
+Yosys). No figure is from the model, which is not written yet.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.110 LSB | ff_hot_low, gain 2 | met |
-| inl | at most 1 LSB | 0.385 LSB | ff_hot_low, gain 2 | met |
-| dnl_yield (100 mismatch samples, gain 1) | at least 0.95 | 1.00 | ss_cold | met |
-| offset_sigma (50 mismatch samples) | at most 2 mV | 1.259 mV | ff_hot_low | met |
-| settling, 16 to 239 and back, gain 2, 2 pF | at most 1 us | 0.301 us | ss_cold | met |
-| settling_stretch | at most 0.5 us | 0.301 us | ss_cold | met |
-| phase_margin, codes 16, 128, 239 | at least 55 deg | 65.9 deg | ff_hot_low, gain 1, code 239 | met |
-| startup | at most 10 us | 1.83 us | ff_hot | met |
-| supply_current | at most 160 uA | 96.7 uA | tt | met |
-| function_typical (whole circuit) | at most 1 LSB | 0.075 LSB | tt | met |
-| function (whole circuit) | at most 1 LSB | 0.385 LSB | ff_hot_low | met |
-| step_typical (whole circuit) | at most 5 % | 0.229 % | tt | met |
-| step (whole circuit) | at most 5 % | 0.241 % | ss_cold | met |
-| model_settling | at most 15 % | not measured | | pending: the model is not written |
-| logic_bench, logic_reset | 0 | not measured | | pending: the logic bench is not written |
-| logic_setup_slack, logic_hold_slack, logic_routing | at least 0 ns, 0 | not measured | | pending: the flow is not set up |
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| dnl | at most 0.5 LSB | 0.170 LSB | fs_hot_low, gain 1 | extracted core | met |
+| inl | at most 1 LSB | 0.800 LSB | fs_hot_low, gain 1 | extracted core | met |
+| dnl_yield (100 mismatch samples, gain 1) | at least 0.95 | 1.00 | ss_cold | extracted core | met |
+| offset_sigma (50 mismatch samples) | at most 2 mV | 1.656 mV | fs_hot_low | extracted core | met |
+| settling, 16 to 239 and back, gain 2, 2 pF | at most 1 us | 0.368 us | ss_cold | extracted core | met |
+| settling_stretch | at most 0.5 us | 0.368 us | ss_cold | extracted core | met |
+| phase_margin, codes 16, 128, 239 | at least 55 deg | 69.0 deg | fs_hot_low, gain 2 | extracted core | met |
+| startup | at most 10 us | 1.85 us | ff_hot | extracted core | met |
+| supply_current | at most 160 uA | 95.7 uA | tt | extracted core | met |
+| function_typical (whole circuit) | at most 1 LSB | 0.083 LSB | tt | extracted core | met |
+| function (whole circuit) | at most 1 LSB | 0.731 LSB | fs_hot_low | extracted core | met |
+| step_typical (whole circuit) | at most 5 % | 0.298 % | tt | extracted core | met |
+| step (whole circuit) | at most 5 % | 0.302 % | ff_hot | extracted core | met |
+| model_settling | at most 15 % | not measured | | | pending: the model is not written |
+| logic_bench, logic_reset | 0 | not measured | | | pending: the logic bench is not written |
+| logic_setup_slack, logic_hold_slack, logic_routing | at least 0 ns, 0 | not measured | | | pending: the flow is not set up |
 
-Settling, phase margin and start-up are required on the extracted core; they are met here on
-the schematic only. What is not built yet is listed in `signoff/pending`.
+The drawn cells pass their own configurations in the same CI run (SIGNOFF PASS, zero DRC errors in
+KLayout's deck and Magic's full rules, LVS matched):
+
+| Configuration | Row | Limit | Figure | Area | Wiring |
+|---|---|---|---|---|---|
+| `signoff/buffer_ota.toml` | follower_phase_margin, 0.3 V in, gain 1, 2 pF | at least 55 deg | 69.1 deg at fs_hot_low | 6026 um2 | 708 fF |
+| `signoff/bias_core.toml` | core_startup, 10 us supply ramp | at most 10 us | 1.83 us at ff_hot | 1121 um2 | 90 fF |
+
+The input pair misses its design target of 50 mV over vdsat at code 16 at fs_hot_low (-17 mV),
+where INL is still met. That target, and what is not built yet, stand in `signoff/pending`. The
+design notes give the crossings of the specification's ranges, which run outside CI
+(`make crossings`), and the schematic against the extracted core.
+
+![buffer_ota](doc/plots/buffer_ota.png) ![bias_core](doc/plots/bias_core.png)
 
 ## Build and test
 
 ```
-make          # synthesises the register and types out the generated netlists
+make          # synthesises the register, types out the generated netlists, draws the core
 make test     # pytest, then signoff run on each configuration in signoff/
 ```
+
+Longer runs outside CI, whose results are in the design notes: `make crossings`, `make headroom`,
+`make nulling` and `make plots`.
 
 `make test` prints `signoff/pending` before it runs sign-off. The sign-off tool is `signoff`,
 which the project needs installed (it is not part of this repository). The last line of a run is
@@ -68,8 +86,9 @@ its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every 
 `signoff/pending`, and `SIGNOFF FAIL` fails CI. Single benches run while designing with
 `signoff sim signoff/dac8.toml BENCH --corner tt`.
 
-Other tools needed: ngspice 45, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, and
-Python 3 with numpy and pytest. `.ci/run` installs the Python packages and any
+Other tools needed: ngspice 45, Yosys with `read_slang`, Magic, Netgen and KLayout, the SKY130 PDK
+under `$PDK_ROOT`, and Python 3 with numpy and pytest (the klayout module of `$PYTHON_EXE` for
+`make plots`). `.ci/run` installs the Python packages and any
 missing distribution tools, then runs `make test`.
 
 ## Contents
@@ -77,9 +96,10 @@ missing distribution tools, then runs `make test`.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `dac8.spice` |
+| layout/ | Magic Tcl scripts of the drawn core, buffer_ota and bias_core |
 | rtl/ | `dac8_ctrl.sv`, the register |
-| scripts/ | the register's Yosys script and its SPICE type-out |
-| benches/ | ngspice decks, their measurement scripts, and the generated register stimuli |
-| signoff/ | `dac8.limits.toml` (the specification's rows, a locked copy), `dac8.toml`, `pending` |
+| scripts/ | the register's Yosys script and its SPICE type-out, the layout plot |
+| benches/ | ngspice decks, their measurement scripts, the generated register stimuli, and `crossings.toml` (corners outside CI) |
+| signoff/ | `dac8.limits.toml` (the specification's rows, a locked copy), `dac8.toml`, one analog configuration a drawn cell, `pending` |
 | tests/ | pytest for the scripts; `cases/` (inputs written here), `faults/` (planted bugs) |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, `plots/` |
