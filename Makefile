@@ -12,7 +12,7 @@ FIXED_GATE := 1.2793
 
 .PHONY: all layout plots test pytest signoff crossings headroom nulling clean
 
-all: build/dac8_ctrl.spice $(STIMULI) layout
+all: build/dac8_ctrl.spice build/model/dac8.osdi $(STIMULI) layout
 
 # register, synthesised to kit cells and typed out as spice
 build/dac8_ctrl.json: rtl/dac8_ctrl.sv scripts/synth_ctrl.tcl
@@ -21,6 +21,11 @@ build/dac8_ctrl.json: rtl/dac8_ctrl.sv scripts/synth_ctrl.tcl
 
 build/dac8_ctrl.spice: build/dac8_ctrl.json scripts/spice_ctrl.py
 	$(PYTHON) scripts/spice_ctrl.py $< $@
+
+# behavioural model
+build/model/dac8.osdi: model/dac8.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # whole-circuit stimuli
 benches/top_stimulus.spice: benches/stimulus.py

@@ -1,0 +1,105 @@
+buffer and ladder parameters for the dac8 model, gain 2
+
+
+vvdd vdd 0 {vdd}
+vrange range 0 {vdd}
+
+* open loop at codes 128 and 16: each loop is closed for dc through lbig and opened for ac
+* by cbig, so the operating point is that of gain 2 while fb does not load inn
+vinp inp 0 dc {vref * 128 / 256} ac 1
+xota inp inn out vbp vdd 0 buffer_ota
+xbias vbp vdd 0 bias_core
+xgain out fb range vdd 0 gain_network
+cload out 0 2p
+lbig fb inn 1e6
+cbig inn 0 1
+
+vinp_low inp_low 0 dc {vref * 16 / 256} ac 1
+xota_low inp_low inn_low out_low vbp_low vdd 0 buffer_ota
+xbias_low vbp_low vdd 0 bias_core
+xgain_low out_low fb_low range vdd 0 gain_network
+cload_low out_low 0 2p
+lbig_low fb_low inn_low 1e6
+cbig_low inn_low 0 1
+
+* ladder alone at code 128, driven by a test current at its output
+vref_source vref_ideal 0 {vref}
+rref vref_ideal vref 100
+xsw0 0 leg0 vref vdd 0 ladder_switch
+xsw1 0 leg1 vref vdd 0 ladder_switch
+xsw2 0 leg2 vref vdd 0 ladder_switch
+xsw3 0 leg3 vref vdd 0 ladder_switch
+xsw4 0 leg4 vref vdd 0 ladder_switch
+xsw5 0 leg5 vref vdd 0 ladder_switch
+xsw6 0 leg6 vref vdd 0 ladder_switch
+xsw7 vdd leg7 vref vdd 0 ladder_switch
+xswt 0 term vref vdd 0 ladder_switch
+xlad leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 term lad 0 r2r_ladder
+itest 0 lad dc 0 ac 1
+
+* ladder alone with one bit set, driven from that bit's reference (ladder_bits.spice)
+xbits vdd 0 lad0 lad1 lad2 lad3 lad4 lad5 lad6 lad7 ladder_bits
+
+* gain network alone in each range, driven at its output
+vnet2 net2_out 0 dc {vref} ac 1
+xnet2 net2_out net2_fb vdd vdd 0 gain_network
+vnet1 net1_out 0 dc {vref} ac 1
+xnet1 net1_out net1_fb 0 vdd 0 gain_network
+
+* output source current: the pair is driven apart so that the second stage is off, and out
+* is held at mid-scale
+vforce_in force_in 0 {vref}
+vforce force_out 0 {vref}
+xota_force force_in 0 force_out vbp_force vdd 0 buffer_ota
+xbias_force vbp_force vdd 0 bias_core
+
+* bias core alone on its own supply
+vbias_supply vdd_bias 0 {vdd}
+xbias_alone vbp_alone vdd_bias 0 bias_core
+
+* copy of the miller capacitors, for their value at this corner
+vcm cm 0 dc 0 ac 1
+xmiller cm 0 miller_copy
+
+.control
+save v(inp) v(out) v(out_low) v(xota_low.v1) v(xota_low.cz) v(xota.v1) v(xota.cz) v(xota.tail) i(vinp) v(lad) v(lad0) v(lad1) v(lad2) v(lad3) v(lad4) v(lad5) v(lad6) v(lad7) i(vcm) i(vbias_supply) i(vforce) v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
+op
+let out_op = v(out)
+let inp_op = v(inp)
+let v1_op = v(xota.v1)
+let low_op = v(out_low)
+let bias_supply = -i(vbias_supply)
+let source_current = i(vforce)
+echo "out_op = $&out_op"
+echo "inp_op = $&inp_op"
+echo "v1_op = $&v1_op"
+echo "low_op = $&low_op"
+echo "bias_supply = $&bias_supply"
+echo "source_current = $&source_current"
+
+ac dec 20 1k 100meg
+let miller = abs(imag(i(vcm))) / (2 * pi * frequency)
+meas ac cc_meas find miller at=1meg
+let delay0 = -cph(v(lad0)) / (2 * pi * frequency)
+let delay1 = -cph(v(lad1)) / (2 * pi * frequency)
+let delay2 = -cph(v(lad2)) / (2 * pi * frequency)
+let delay3 = -cph(v(lad3)) / (2 * pi * frequency)
+let delay4 = -cph(v(lad4)) / (2 * pi * frequency)
+let delay5 = -cph(v(lad5)) / (2 * pi * frequency)
+let delay6 = -cph(v(lad6)) / (2 * pi * frequency)
+let delay7 = -cph(v(lad7)) / (2 * pi * frequency)
+meas ac delay_bit0 find delay0 at=300k
+meas ac delay_bit1 find delay1 at=300k
+meas ac delay_bit2 find delay2 at=300k
+meas ac delay_bit3 find delay3 at=300k
+meas ac delay_bit4 find delay4 at=300k
+meas ac delay_bit5 find delay5 at=300k
+meas ac delay_bit6 find delay6 at=300k
+meas ac delay_bit7 find delay7 at=300k
+wrdata open_loop.txt v(xota.v1) v(xota.cz) v(out) v(xota.tail) i(vinp)
+wrdata open_loop_low.txt v(xota_low.v1) v(xota_low.cz) v(out_low)
+wrdata ladder.txt v(lad)
+wrdata network.txt v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
+.endc
+
+.end
