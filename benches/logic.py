@@ -23,12 +23,14 @@ RISE = 5_000
 FALL = 15_000
 TAIL = 50_000
 
-# One wrong bit moves the output by at least 1 lsb, so 0.5 lsb of the range tells every code
-# from its neighbours. The output is judged 4 us after the last change, ten times the settling
-# of a full step into 2 pF, and only over codes 16 to 239, where the specification holds the
-# converter to its DNL and INL. Codes outside are loaded and checked in the register alone.
+# The register's outputs are checked bit for bit, so the output check has to catch a wrong bit
+# order, range or reference, and allows the specification's INL limit of 1 lsb, which covers
+# the model's static error at the ends of the range (about 0.6 lsb at code 16 in gain 1). The
+# output is judged 4 us after the last change, ten times the settling of a full step into
+# 2 pF, and only over codes 16 to 239, where the specification holds the converter to its DNL
+# and INL. Codes outside are loaded and checked in the register alone.
 SETTLE = 4_000_000
-TOLERANCE_LSB = 0.5
+TOLERANCE_LSB = 1.0
 FIRST, LAST = 16, 239
 
 # the deck's d_cosim delay, and how far ahead of the next input event the register is checked

@@ -71,6 +71,7 @@ let gain239 = db(t239)
 let phase16 = 180 / pi * cph(t16)
 let phase128 = 180 / pi * cph(t128)
 let phase239 = 180 / pi * cph(t239)
+wrdata loop.txt gain16 phase16 gain128 phase128 gain239 phase239
 
 * a crossover that is not found leaves these values, which fail the row
 let fc16 = 0

@@ -70,6 +70,7 @@ echo "core_ua = $&core_ua"
 
 * ramp
 tran 10n 20u 0 20n
+wrdata startup.txt v(out) v(vdd_source) i(vcore)
 let run_end = time[length(time) - 1]
 let full_supply = vecmax(v(vdd_source))
 let ramp_crossing = 10u * 1.62 / full_supply

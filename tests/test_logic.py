@@ -269,7 +269,8 @@ def test_output_of_the_wrong_range_fails(table):
 
 
 def test_output_error_is_signed_and_interpolated(table):
-    checks, failures, worst = logic.check_output([(2_500_000, 128, 0), (3_000_000, 128, 0), (1_500_000, 129, 0)], table)
+    checks, failures, worst = logic.check_output([(2_500_000, 128, 0), (3_000_000, 128, 0), (1_500_000, 129, 0)], table,
+                                                 tolerance=0.5)
     assert worst == pytest.approx(1.0)
     assert failures == ["3.000 us: code 128, range 0: out is +0.60 lsb off",
                         "1.500 us: code 129, range 0: out is -1.00 lsb off"]

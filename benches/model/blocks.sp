@@ -22,6 +22,15 @@ cload_low out_low 0 2p
 lbig_low fb_low inn_low 1e6
 cbig_low inn_low 0 1
 
+* open loop at code 128 with both inputs driven together, for the common source's capacitance
+vinp_cm inp_cm 0 dc {vref * 128 / 256} ac 1
+xota_cm inp_cm inn_cm out_cm vbp_cm vdd 0 buffer_ota
+xbias_cm vbp_cm vdd 0 bias_core
+xgain_cm out_cm fb_cm range vdd 0 gain_network
+cload_cm out_cm 0 2p
+lbig_cm fb_cm inn_cm 1e6
+cbig_cm inn_cm inp_cm 1
+
 * ladder alone at code 128, driven by a test current at its output
 vref_source vref_ideal 0 {vref}
 rref vref_ideal vref 100
@@ -53,29 +62,38 @@ vforce force_out 0 {vref}
 xota_force force_in 0 force_out vbp_force vdd 0 buffer_ota
 xbias_force vbp_force vdd 0 bias_core
 
-* bias core alone on its own supply
-vbias_supply vdd_bias 0 {vdd}
-xbias_alone vbp_alone vdd_bias 0 bias_core
+* the same at the output level of code 239, for the source's own output conductance
+vforce_top force_top 0 {vref * 239 / 128}
+xota_top force_in 0 force_top vbp_top vdd 0 buffer_ota
+xbias_top vbp_top vdd 0 bias_core
 
 * copy of the miller capacitors, for their value at this corner
 vcm cm 0 dc 0 ac 1
 xmiller cm 0 miller_copy
 
 .control
-save v(inp) v(out) v(out_low) v(xota_low.v1) v(xota_low.cz) v(xota.v1) v(xota.cz) v(xota.tail) i(vinp) v(lad) v(lad0) v(lad1) v(lad2) v(lad3) v(lad4) v(lad5) v(lad6) v(lad7) i(vcm) i(vbias_supply) i(vforce) v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
+save v(xota_cm.tail) v(xota.d2) v(xota_low.d2) v(xota_low.tail) v(inp_low) v(inp) v(out) v(out_low) v(xota_low.v1) v(xota_low.cz) v(xota.v1) v(xota.cz) v(xota.tail) i(vinp) v(lad) v(lad0) v(lad1) v(lad2) v(lad3) v(lad4) v(lad5) v(lad6) v(lad7) i(vcm) i(vforce) i(vforce_top) v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
 op
 let out_op = v(out)
 let inp_op = v(inp)
 let v1_op = v(xota.v1)
+let tail_op = v(xota.tail)
 let low_op = v(out_low)
-let bias_supply = -i(vbias_supply)
+let inp_low_op = v(inp_low)
+let tail_low_op = v(xota_low.tail)
+let d2_op = v(xota.d2)
 let source_current = i(vforce)
+let source_top = i(vforce_top)
 echo "out_op = $&out_op"
 echo "inp_op = $&inp_op"
 echo "v1_op = $&v1_op"
+echo "tail_op = $&tail_op"
 echo "low_op = $&low_op"
-echo "bias_supply = $&bias_supply"
+echo "inp_low_op = $&inp_low_op"
+echo "tail_low_op = $&tail_low_op"
+echo "d2_op = $&d2_op"
 echo "source_current = $&source_current"
+echo "source_top = $&source_top"
 
 ac dec 20 1k 100meg
 let miller = abs(imag(i(vcm))) / (2 * pi * frequency)
@@ -96,8 +114,9 @@ meas ac delay_bit4 find delay4 at=300k
 meas ac delay_bit5 find delay5 at=300k
 meas ac delay_bit6 find delay6 at=300k
 meas ac delay_bit7 find delay7 at=300k
-wrdata open_loop.txt v(xota.v1) v(xota.cz) v(out) v(xota.tail) i(vinp)
-wrdata open_loop_low.txt v(xota_low.v1) v(xota_low.cz) v(out_low)
+wrdata open_loop.txt v(xota.v1) v(xota.cz) v(out) v(xota.tail) i(vinp) v(xota.d2)
+wrdata open_loop_low.txt v(xota_low.v1) v(xota_low.cz) v(out_low) v(xota_low.d2)
+wrdata common_mode.txt v(xota_cm.tail)
 wrdata ladder.txt v(lad)
 wrdata network.txt v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
 .endc

@@ -1,5 +1,9 @@
 dac8 model, gain 2 step from code 16 to 239 and back into 2 pF
 
+* a 1 tohm shunt on every node: without it the model's step stopped on a time step too
+* small for some alpha at ff_hot
+.option rshunt=1e12
+
 vvdd vdd 0 {vdd}
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 100
