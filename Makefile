@@ -10,7 +10,7 @@ CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss
 JOBS ?= 8
 FIXED_GATE := 1.2793
 
-.PHONY: all layout plots test pytest signoff crossings headroom nulling clean
+.PHONY: all layout plots test pytest signoff crossings headroom nulling model-sweep datasheet clean
 
 all: build/dac8_ctrl.spice build/model/dac8.osdi $(STIMULI) layout
 
@@ -81,6 +81,17 @@ nulling: all build/buffer_ota_fixed_gate.spice
 build/buffer_ota_fixed_gate.spice: cells/buffer_ota.spice
 	mkdir -p build
 	sed -e '/^xm8 /d' -e '/^xm10 /d' -e '/^xm11 /d' -e 's/^\.ends buffer_ota/vgate vz vss $(FIXED_GATE)\n&/' $< > $@
+
+# the model over all codes at each corner of a model run, and the datasheet plots from a
+# sign-off run; both run outside CI
+SIGNOFF_RUN ?= build/signoff/dac8
+MODEL_RUN ?= $(SIGNOFF_RUN)/spec/model
+
+model-sweep: build/model/dac8.osdi
+	$(PYTHON) scripts/model_sweep.py $(MODEL_RUN) -j 4
+
+datasheet: model-sweep
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_RUN) --sweep build/model_sweep --out doc/plots
 
 test: pytest signoff
 

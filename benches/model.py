@@ -104,8 +104,9 @@ def fit_network(freq, fb2, current2, fb1, current1, high=FIT_HIGH):
 
     # conductances from the lowest frequency, where the poly's own capacitance does not bias
     # them, and the capacitances fitted over the band with the conductances held
-    gtop = float((current2[0] / (1 - fb2[0])).real)
-    gbot = float((current2[0] / fb2[0]).real)
+    lowest = int(np.argmin(freq[band]))
+    gtop = float((current2[lowest] / (1 - fb2[lowest])).real)
+    gbot = float((current2[lowest] / fb2[lowest]).real)
     (ctop,) = _least_squares([s * (1 - fb2)], current2 - gtop * (1 - fb2))
     (cfb,) = _least_squares([s * fb2], current2 - gbot * fb2)
     top1 = (1 - fb1) * (gtop + s * ctop)
@@ -259,8 +260,10 @@ def fit_tail_node(freq, tail, gm1, low=FIT_LOW, high=FIT_HIGH):
     1 V: g v + c s v - cgs s (1 - v) = 2 gm1 (1 - v) for the source voltage v."""
     freq = np.asarray(freq, dtype=float)
     tail = np.asarray(tail, dtype=complex)
-    if freq.shape != tail.shape or freq.ndim != 1 or not np.all(np.isfinite(tail)):
+    if freq.shape != tail.shape or freq.ndim != 1:
         raise ValueError("common-mode data are garbled")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(tail))):
+        raise ValueError("common-mode data hold non-finite values")
     band = (freq >= low) & (freq <= high)
     if band.sum() < 10:
         raise ValueError("too few common-mode points")

@@ -530,6 +530,153 @@ seconds in all, twice their time with the schematic buffer, because the extracte
 transistors (dummies included) and its wiring capacitance. The same CI run on commit 0e0a614, with
 every block from its schematic and four corners, took 379 s.
 
+Behavioural model
+-----------------
+
+``model/dac8.va`` is compiled by OpenVAF in ``make``. It holds:
+
+* the ladder as a code-weighted fraction of vref behind its output resistance, each bit reaching
+  the ladder node through two lags that stand for its distance along the ladder,
+* the gain network (Rtop and Ctop, Rbot in gain 2, the bypass in gain 1),
+* the input pair as two devices in moderate inversion on a common-source node fed by the tail
+  source, whose current sags as the node rises toward vdd, each device leaving saturation as its
+  drain nears the source, and the pair's gate charge on both inputs,
+* the mirror as a diode node with its gate capacitance and its output's channel-length
+  modulation,
+* the Miller branch (Cc and Rz) and the second stage's gate-drain capacitance,
+* the second stage in weak inversion against its output source, with its triode factor near vss
+  and the channel-length modulation of both devices.
+
+Everything is continuous in time. Every reactive term is written as ``ddt`` of a charge in a
+contribution of its own, because OpenVAF turns a capacitance multiplied onto ``ddt(V)`` into an
+implicit equation that starts from zero. The parameter defaults are the tt values of the model
+bench below, with the systematic offset left out, so that an instance without parameters (the
+logic bench) is a typical converter without offset.
+
+The ``model`` bench (``benches/model.py``) runs at each corner through the corner's header and the
+netlists that sign-off gives it, the extracted buffer_ota and bias_core and the other blocks from
+their schematics. It takes the parameters from these block runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block run
+     - Parameters
+   * - buffer_ota, bias_core and gain_network, loop closed for DC through a large inductor and
+       opened for AC, at the input levels of codes 128 and 16 in gain 2
+     - gm1, r1, c1 and cgd6 at v1, the mirror's gmm and cm at d2, gm6, r2 and c2 at out, Rz, by
+       least squares on each node's admittances with the Miller current from Cc and the
+       voltages across it. The gain network's own load is taken off. The input current gives
+       the pair's input capacitance, and the code-16 output conductance the second stage's
+       triode shape.
+   * - the same with both inputs driven together
+     - the common source's capacitance
+   * - a copy of the Miller capacitors, the tail devices and the mirror devices from the netlist
+     - Cc, the tail current against its source-drain voltage, the mirror output against its drain
+   * - buffer_ota with its second stage cut off, at the output levels of codes 128 and 239
+     - the output source's current and its own output conductance
+   * - gain_network alone, driven at out in each range
+     - Rtop, Rbot (from the lowest frequency), Ctop, the fb node's capacitance, the bypass
+   * - r2r_ladder with its switches, one copy a bit
+     - output resistance and capacitance, and each bit's delay from its reference
+   * - buffer_ota, bias_core and gain_network in gain 2, input stepped through the ladder's
+       resistance
+     - the share of the input capacitance that couples to the common source and the part of it
+       that a cut-off device keeps, set on a grid so that the model's input node kicks as far as
+       the transistors' at the end of a rising and of a falling step
+
+It then runs the gain-2 step from code 16 to 239 and back (loads at 0.2 and 3.2 us, 1 ns edges
+through 1 kohm) on the model and on the transistors (dac8_analog without the register), takes
+each edge's settling time to 2.3 mV of the value at the end of its 3 us window, and prints
+``settle_error_pct``, the worse edge's difference against the transistors. The bench takes
+about 45 s a corner, most of it in the 39 short model runs of the kick grid.
+
+The figures below are from ``signoff sim signoff/dac8.toml model`` at the five CI corners on
+commit a08160a. Kicks are the input node's excursion past its final value at the end of each edge
+of the step through the ladder's resistance, where the grid sets the model's within 6 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - Corner
+     - Rise, transistors / model (us)
+     - Fall, transistors / model (us)
+     - settle_error_pct
+     - Kicks, transistors (mV)
+   * - tt
+     - 0.318 / 0.316
+     - 0.282 / 0.308
+     - 9.6
+     - 12.6 and 7.7
+   * - ss_cold
+     - 0.354 / 0.403
+     - 0.369 / 0.321
+     - 13.9
+     - 5.1 and 3.3
+   * - ff_hot
+     - 0.236 / 0.238
+     - 0.264 / 0.250
+     - 5.2
+     - 22.9 and 13.2
+   * - ff_hot_low
+     - 0.255 / 0.251
+     - 0.281 / 0.262
+     - 7.0
+     - 22.2 and 12.9
+   * - fs_hot_low
+     - 0.251 / 0.248
+     - 0.295 / 0.258
+     - 12.7
+     - 24.5 and 13.0
+
+The margin to 15 % is small at ss_cold and fs_hot_low. The settling time to a band of 0.2 % of
+the step is set by the last 10 to 30 mV of each edge, so it moves by several percent for small
+changes in the overshoot at the end of slewing. The way there is in the failures below.
+
+For small steps (bit 0 toggled in gain 2, scratch decks built from the bench's own at ss_cold
+and ff_hot), the model's 10, 50, 90 and 99 % times are within 11 ns of the transistors' at codes
+128 and 239. At code 16 the model is faster, by up to 40 ns at the 99 % point at ss_cold (267
+against 307 ns) and 35 ns at ff_hot. The model's static
+accuracy is weakest at the bottom of the range in gain 1 at fs_hot_low, where ``make
+model-sweep`` gives an endpoint INL well above the transistors' (the datasheet names both), so
+linearity figures in the datasheet come from the transistors and the model gives the transfer
+curve.
+
+The planted fault ``tests/faults/ladder_wire_unit.patch`` types the wire-load estimate on the
+ladder output (in ``cells/dac8.spice``, which the model does not read) in picofarads. The model
+takes its ladder from r2r_ladder and ladder_switch alone and does not see it, while the
+transistors' ladder node then carries 15 pF. In a scratch copy with the patch, ``signoff sim`` gave
+``settle_error_pct`` of 89 to 92 % at the five CI corners. A divider capacitor left out of
+gain_network would not serve, because the model takes its gain network from that block.
+
+Register checks
+---------------
+
+The register's own rows run at one corner each, because no transistor corner bears on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Bench
+     - What it does
+   * - ``logic``
+     - ``benches/logic.py`` runs the register's RTL in Icarus inside ngspice (``d_cosim``) with
+       the model's default (typical) parameters, from a seeded stimulus of directed and random
+       sequences, and checks the register bit for bit against a reference written in Python and
+       the model's output against code x vref / 256 x gain within 1 LSB at codes 16 to 239, 4 us
+       after the last change. It also runs a reset testbench in Icarus that drives unknown and
+       random inputs and counts unknown or floating outputs in and after reset. A run takes
+       about 8 s. The largest output error is 0.58 LSB, at code 16 in gain 1.
+   * - ``flow``
+     - ``flow/run.py`` runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast
+       (ss_n40C_1v60 and ff_n40C_1v95), a 20 ns clock and a 5 % derate, then times the routed
+       layout one corner at a time and runs the router's checker and the antenna check. Port
+       budgets are 5 ns on each side. ``flow/README.md`` has the constraints. A run takes about
+       a minute on two threads.
+
 Failures and fixes
 ------------------
 
@@ -631,3 +778,74 @@ Snake resistor four times too long
 Label moved off its metal
    The out label placed over the via3 at the end of the buffer's out trunk landed on via3, not
    metal3. Fix: the label sits 1 um up the trunk.
+
+Model with an exact gain network
+   The first model took the gain network as an exact gain, one ladder pole and the tail and
+   output source currents from the slew rates. Its settling error was 3.6 % at tt but 65 % at
+   ss_cold and 14 to 19 % at the fast corners. A scratch probe of the step showed the divider's
+   tap lagging the output by up to 11 mV at the end of a falling edge at ff_hot, which the
+   transistors follow and the model did not. Fix: the gain network in the model from its own
+   block run, which took that edge from 43 % to 4 %, and the fault moved to the ladder's wire
+   load.
+
+Ladder node kicked by the pair's gate charge
+   The ladder node overshoots by 5 to 24 mV at the end of slewing, as the pair's cut-off input
+   takes its gate charge back through the ladder's 72 kohm. A fixed gate capacitance overstated
+   the kick, and one scaled with each device's share of the tail current understated it, and
+   the split of the input capacitance between gate-source and gate-bulk cannot be told from
+   one small-signal run. Fix: the split and the part that a cut-off device keeps are set on a
+   grid against the kicks of a block run with the input stepped through the ladder's
+   resistance, and the gate charge is drawn from the common-source node, so that it also takes
+   current from the tail.
+
+Second stage out of balance during slewing
+   With the output resistance as a fixed resistor to a mid-scale level, the model drew up to
+   10 uA more from the output source during a rising edge than the transistors, cut its second
+   stage off, and overshot by 65 mV at ss_cold. Fix: the output resistance split between the
+   two devices' channel-length modulation (the source's part measured on its own), the second
+   stage's slope gm6 taken at its own mid-scale current, its gate-drain capacitance fitted at
+   v1, where it can be told from c1, the mirror's output conductance and the tail's sag toward
+   the top of the range from runs of those devices alone. ss_cold went from 33 % to 14 %.
+
+Pair out of saturation at the bottom in the model
+   At fs_hot_low the falling edge settled 17 % early in the model, because the pair's output-side
+   device leaves saturation at the bottom of the range (the case of CR1 in the design review)
+   and the model's pair did not. Fix: each pair device's current falls with a tanh of its
+   source-drain room over a moderate-inversion saturation voltage, with the common source's
+   offset over the gates taken at codes 128 and 16 (it grows toward the bottom because the
+   n-well sits at vdd).
+
+Model stuck at 0 V after a step
+   With the code-16 parameters extrapolated below the code-16 output level, r1 became negative
+   near 0 V and the model found a second operating point with its output at 0 V (fs_hot_low).
+   Fix: the blend between the mid-scale and code-16 parameters stops at 1.31 times its step, and
+   conductances are blended rather than resistances.
+
+Model transient stopped at its first step
+   At ss_cold the model's step run stopped at about 20 ps with a time step too small on an
+   implicit equation. Cause: OpenVAF makes an implicit equation for ``ddt`` inside a product or
+   a sum, and its value starts at zero rather than at the charge of the operating point. Fix:
+   each reactive term is ``ddt`` of its own charge, alone in its contribution.
+
+Slew-based currents
+   The first model took the tail current from the falling slew rate and the output source from
+   the rising one. At ss_cold the rise is slower than either would allow, the model's output
+   source came out at 25 uA, and its second stage cut off and overshot (65 % settling error).
+   Fix: the output source measured with the second stage cut off, and the tail current from a
+   run of the netlist's tail devices alone (first from the bias current and the mirror widths,
+   which missed the tail's sag toward the top of the range).
+
+Logic bench held to the converter's static error
+   The logic bench's first output check allowed 0.5 LSB against code x vref / 256 x gain. With the
+   model's defaults taken from the tt run on the extracted core, it failed at codes 231 and 239
+   in gain 2 (1.3 LSB, a divider ratio of 2.0126 from a fit that let the poly's own capacitance
+   bias the conductances) and at codes 16 to 18 in gain 1 (0.55 LSB). Fix: the divider's
+   conductances from the lowest frequency (ratio 1.9990), the offset left out of the defaults,
+   and a tolerance of 1 LSB, the specification's INL limit, since the register itself is checked
+   bit for bit.
+
+Icarus ahead of the analog time
+   With ngspice's default maximum step the register in ``d_cosim`` ran ahead of the analog time,
+   with warnings of time reversal. Fix: the logic deck's maximum step is the ``d_cosim`` delay,
+   1 ns. An Icarus run that cannot open its compiled register leaves ngspice exiting with 0 and
+   the outputs at 0, so the bench fails unless the register's start message is seen.

@@ -187,3 +187,29 @@ the crossings of the specification's ranges with the linearity, loop, offset and
      - Line sensitivity stated in the design notes. The mirror keeps L = 1, because the slew,
        margin and supply figures leave room.
      - ``startup`` bench operating points at the CI corners and crossings
+
+Findings covered by the model, the register checks and the flow
+---------------------------------------------------------------
+
+The model, the register's bench, reset test and flow change no block of the architecture, so they
+had no review of their own. They cover these findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Tag
+     - How these parts cover it
+   * - DR7
+     - Records too long for CI run on the model: ``make model-sweep`` runs all 256 codes in both
+       gains at every corner of a model run. The model bench itself stays at about 45 s a corner,
+       and CI's total time with it, the logic bench and the flow is in the README.
+   * - DR11
+     - The logic bench loads codes 0 to 255 but judges the model's output only at codes 16 to
+       239, 4 us after each change. The reset test counts unknown outputs in and after reset, and
+       the planted fault ``range_not_reset`` leaves the range bit out of the reset.
+   * - CR1
+     - The model carries the pair's drain room at the bottom of the range, with the common
+       source's offset taken at codes 16 and 128, so its falling edge at fs_hot_low follows the
+       transistors' (``model_settling`` row). Its static error there is larger than the
+       transistors', as the design notes say.
