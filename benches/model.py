@@ -36,8 +36,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def settle_time(time, value, start, stop, band=BAND):
-    """Time from start until the output last leaves the band about its value at stop."""
+def _window(time, value, start, stop):
+    """The samples of a waveform between start and stop, which they must cover."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -48,7 +48,12 @@ def settle_time(time, value, start, stop, band=BAND):
     margin = 0.01 * (stop - start)
     if window.sum() < 10 or time[window][0] > start + margin or time[window][-1] < stop - margin:
         raise ValueError("waveform does not cover the window")
-    time, value = time[window], value[window]
+    return time[window], value[window]
+
+
+def settle_time(time, value, start, stop, band=BAND):
+    """Time from start until the output last leaves the band about its value at stop."""
+    time, value = _window(time, value, start, stop)
     error = np.abs(value - value[-1])
     outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
@@ -65,17 +70,8 @@ def settle_time(time, value, start, stop, band=BAND):
 
 def overshoot(time, value, start, stop):
     """Largest rise of a waveform above its value at stop, between start and stop."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError("waveform must be two columns of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds non-finite values")
-    window = (time >= start) & (time <= stop)
-    margin = 0.01 * (stop - start)
-    if window.sum() < 10 or time[window][0] > start + margin or time[window][-1] < stop - margin:
-        raise ValueError("waveform does not cover the window")
-    return float(value[window].max() - value[window][-1])
+    time, value = _window(time, value, start, stop)
+    return float(value.max() - value[-1])
 
 
 def _least_squares(columns, target):

@@ -530,6 +530,12 @@ seconds in all, twice their time with the schematic buffer, because the extracte
 transistors (dummies included) and its wiring capacitance. The same CI run on commit 0e0a614, with
 every block from its schematic and four corners, took 379 s.
 
+With the model, logic and flow benches, ``.ci/run`` on a clean clone of commit d191645 with an
+empty HOME on 2026-12-25 gave SIGNOFF PASS on all three configurations, and ``make test`` took
+1451 s on 8 cores: 1340 s for the spec check on ``signoff/dac8.toml``, which now also holds the
+model bench (about 45 s a corner), the logic bench (about 10 s) and the flow (about a minute), and
+88 s for its four planted faults.
+
 Behavioural model
 -----------------
 
@@ -593,7 +599,7 @@ each edge's settling time to 2.3 mV of the value at the end of its 3 us window, 
 about 45 s a corner, most of it in the 39 short model runs of the kick grid.
 
 The figures below are from ``signoff sim signoff/dac8.toml model`` at the five CI corners on
-commit a08160a. Kicks are the input node's excursion past its final value at the end of each edge
+commit a08160a, and the CI run of commit d191645 gave the same. Kicks are the input node's excursion past its final value at the end of each edge
 of the step through the ladder's resistance, where the grid sets the model's within 6 %.
 
 .. list-table::

@@ -1,0 +1,350 @@
+dac8 datasheet
+==============
+
+dac8 is an 8-bit voltage-mode R-2R digital-to-analog converter for SKY130 with a buffered output
+and two output ranges. It sets the transmit power ramp and the driver bias of a low-power radio
+transceiver. A register takes the code and the range at a clock edge. Each code bit switches one
+2R leg of a res_high_po ladder between a 0.6 V reference and ground through NMOS switches, and a
+two-stage Miller OTA buffers the ladder output at a gain of 1 or 2 into a 2 pF load. The OTA's
+zero-nulling resistor is a triode NMOS whose gate is set by a replica branch on a constant-gm
+bias, so that the nulling zero follows process and supply. The buffer and its bias core are drawn
+and are characterised from their extracted layout.
+
+Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit d191645 on 2026-12-25
+(``signoff run signoff/dac8.toml``, its ``spec/values.csv`` and run folders), unless a table says
+otherwise. Each figure is marked with its source:
+
+* extracted: buffer_ota and bias_core simulated from their extracted layout, with the ladder,
+  switches, gain network and register from their schematics and estimated wire loads,
+* schematic: every block from its schematic,
+* model: the Verilog-A model ``model/dac8.va`` with parameters taken at the same corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for the register, switch drivers, buffer and bias
+   * - vref
+     - input
+     - 0.6 V
+     - ladder reference, driven through about 100 ohm. Its current is not part of
+       the supply current.
+   * - clk
+     - input
+     - CMOS, up to 50 MHz
+     - register clock
+   * - rst_n
+     - input
+     - CMOS
+     - asynchronous reset, active low: code 0, gain 1
+   * - load
+     - input
+     - CMOS
+     - sampled at a rising clk edge; high loads code and range
+   * - code[7:0]
+     - input
+     - CMOS
+     - straight binary code
+   * - range
+     - input
+     - CMOS
+     - 0: gain 1 (2.344 mV steps), 1: gain 2 (4.688 mV steps)
+   * - out
+     - output
+     - 37 mV to 1.12 V
+     - buffered output, specified into 2 pF
+
+Register
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Field
+     - Reset
+     - Function
+   * - code (8 bits)
+     - 0
+     - ladder code, loaded with load high at a rising clk edge
+   * - range (1 bit)
+     - 0
+     - output range, loaded with the code
+
+Codes 16 to 239 are specified. The output at the reset code is near 0 V and is not specified. A
+change of range moves the output by a full-scale step and settles like a code step.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - reference vref, from 100 ohm
+     -
+     - 0.6
+     -
+     - V
+   * - load on out
+     -
+     - 2
+     -
+     - pF
+   * - clk frequency
+     -
+     -
+     - 50
+     - MHz
+
+The corners behind the tables are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high), ff_hot (ff, 1.98 V, 85 C, low), ff_hot_low (ff, 1.62 V, 85 C, low) and
+fs_hot_low (fs, 1.62 V, 85 C, low). Typical is tt, and minimum and maximum are over the five.
+
+Electrical characteristics
+--------------------------
+
+Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 9 9 9 8 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - resolution
+     -
+     -
+     - 8
+     -
+     - bits
+     -
+   * - step size
+     - gain 1, gain 2
+     -
+     - 2.344, 4.688
+     -
+     - mV
+     - design
+   * - DNL
+     - gain 1
+     - 0.087
+     - 0.096
+     - 0.170
+     - LSB
+     - extracted
+   * - DNL
+     - gain 2
+     - 0.088
+     - 0.096
+     - 0.113
+     - LSB
+     - extracted
+   * - INL, endpoint
+     - gain 1
+     - 0.114
+     - 0.136
+     - 0.800
+     - LSB
+     - extracted
+   * - INL, endpoint
+     - gain 2
+     - 0.089
+     - 0.092
+     - 0.667
+     - LSB
+     - extracted
+   * - monotonic with DNL within 0.5 LSB
+     - 100 mismatch samples, ss_cold, gain 1
+     - 1.00
+     -
+     -
+     - share
+     - extracted
+   * - input-referred offset, sigma
+     - 50 mismatch samples at each corner, untrimmed
+     - 1.54
+     - 1.59
+     - 1.66
+     - mV
+     - extracted
+   * - settling to 2.3 mV
+     - step 16 to 239 and back, gain 2, worse edge
+     - 0.265
+     - 0.318
+     - 0.368
+     - us
+     - extracted
+   * - phase margin
+     - codes 16, 128 and 239, both gains, worst
+     - 69.0
+     - 74.2
+     -
+     - deg
+     - extracted
+   * - loop crossover
+     - code 128, gain 1
+     - 6.83
+     - 9.19
+     - 11.8
+     - MHz
+     - extracted
+   * - loop crossover
+     - code 128, gain 2
+     - 3.22
+     - 4.29
+     - 5.45
+     - MHz
+     - extracted
+   * - start-up
+     - after the supply reaches 1.62 V on a 10 us ramp from 0 V, code 128
+     - 0.01
+     - 1.03
+     - 1.85
+     - us
+     - extracted
+   * - supply current
+     - without the reference current, worse of code 239 in gain 2 and code 16 in gain 1
+     -
+     - 95.7
+     -
+     - uA
+     - extracted
+   * - INL through the register
+     - eight loaded codes from 16 to 239, both gains
+     - 0.019
+     - 0.083
+     - 0.731
+     - LSB
+     - extracted
+   * - step error through the register
+     - against 2.344 mV and 4.688 mV
+     - 0.171
+     - 0.298
+     - 0.302
+     - %
+     - extracted
+   * - model settling against the transistors
+     - the settling step above, worse edge
+     - 5.2
+     - 9.6
+     - 13.9
+     - %
+     - model and extracted
+
+The settling minimum is the smallest worse edge over the corners (ff_hot). The single fastest
+edge is the rising one at ff_hot, 0.235 us. Supply current
+is given at tt only, as the specification states it. The supply current at ff_hot, where no limit
+applies, was not part of the run.
+
+Register timing and area
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Figure
+     - Conditions
+     - Value
+   * - setup slack, worst
+     - 50 MHz, 5 ns port budgets, slow and fast Liberty, 5 % derate, routed
+     - 12.75 ns
+   * - hold slack, worst
+     - the same
+     - 0.242 ns
+   * - routing and antenna violations
+     - routed register
+     - 0
+   * - buffer_ota area
+     - drawn
+     - 6026 um2
+   * - bias_core area
+     - drawn
+     - 1121 um2
+
+The register's figures come from ``flow/run.py`` in the same CI run. The areas come from the
+analog configurations ``signoff/buffer_ota.toml`` and ``signoff/bias_core.toml`` in that run.
+
+Model
+-----
+
+``model/dac8.va`` is the converter in Verilog-A for OpenVAF (``make`` compiles it to
+``build/model/dac8.osdi``). In ngspice it is loaded with ``pre_osdi`` and placed as::
+
+    N1 out vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd vss dac8model
+    .model dac8model dac8
+
+The code bits and the range are analog levels judged against vdd / 2, so the register is not
+part of the model. The parameters default to the typical converter without its offset. The
+``model`` bench writes the parameters of each corner to ``parameters.spice`` in its run folder,
+and ``make model-sweep`` runs all 256 codes in both gains at every corner from them. The model is
+continuous in time. It follows the transistors' settling within the specification's 15 % at every
+corner. Its static accuracy is weakest at the bottom of the range in gain 1 at fs_hot_low, where
+its endpoint INL is 2.32 LSB against the transistors' 0.80 LSB, so the linearity figures
+above come from the transistors.
+
+Typical characteristics
+-----------------------
+
+The curves come from ``make datasheet``, which reads the sign-off run of commit d191645 (copied
+into ``build/ci/d191645``) and runs the model sweep from its parameters.
+
+.. figure:: plots/transfer_curve.png
+
+   Transfer curve at tt in both gains, model.
+
+.. figure:: plots/dnl_inl.png
+
+   DNL and endpoint INL against code at tt and at fs_hot_low, the corner with the worst INL,
+   extracted.
+
+.. figure:: plots/step.png
+
+   Gain-2 step from code 16 to 239 and back at tt and ss_cold, extracted and model.
+
+.. figure:: plots/loop.png
+
+   Loop gain and phase at code 128 in both gains at tt and ss_cold, extracted.
+
+.. figure:: plots/startup.png
+
+   Output and core current on a 10 us supply ramp at tt and ss_cold, extracted.
+
+.. figure:: plots/buffer_ota.png
+
+   Drawn buffer_ota.
+
+.. figure:: plots/bias_core.png
+
+   Drawn bias_core.

@@ -30,11 +30,12 @@ extracted layout.
 ## Results
 
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
-run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit f149f6c on
-2026-12-25 (verdict SIGNOFF OPEN, `make test` took 1363 s on 8 cores). "Extracted core" means
+run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit d191645 on
+2026-12-25 (verdict SIGNOFF PASS, `make test` took 1451 s on 8 cores). "Extracted core" means
 that buffer_ota and bias_core were simulated from their drawn and extracted layout, with the
 ladder, switches, gain network and register from their schematics (the register typed out from
-Yosys). No figure is from the model, which is not written yet.
+Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs
+at the same corner. The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
@@ -47,13 +48,20 @@ Yosys). No figure is from the model, which is not written yet.
 | phase_margin, codes 16, 128, 239 | at least 55 deg | 69.0 deg | fs_hot_low, gain 2 | extracted core | met |
 | startup | at most 10 us | 1.85 us | ff_hot | extracted core | met |
 | supply_current | at most 160 uA | 95.7 uA | tt | extracted core | met |
+| model_settling | at most 15 % | 13.9 % | ss_cold | model against extracted core | met |
 | function_typical (whole circuit) | at most 1 LSB | 0.083 LSB | tt | extracted core | met |
 | function (whole circuit) | at most 1 LSB | 0.731 LSB | fs_hot_low | extracted core | met |
 | step_typical (whole circuit) | at most 5 % | 0.298 % | tt | extracted core | met |
 | step (whole circuit) | at most 5 % | 0.302 % | ff_hot | extracted core | met |
-| model_settling | at most 15 % | not measured | | | pending: the model is not written |
-| logic_bench, logic_reset | 0 | not measured | | | pending: the logic bench is not written |
-| logic_setup_slack, logic_hold_slack, logic_routing | at least 0 ns, 0 | not measured | | | pending: the flow is not set up |
+| logic_bench | 0 | 0 failures | | register RTL and model | met |
+| logic_reset | 0 | 0 unknowns | | register RTL | met |
+| logic_setup_slack, 50 MHz, 5 % derate | at least 0 ns | 12.75 ns | slow Liberty | routed register | met |
+| logic_hold_slack | at least 0 ns | 0.242 ns | fast Liberty | routed register | met |
+| logic_routing | 0 | 0 | | routed register | met |
+
+The four planted faults were caught in the same run: the bias core without its start-up branch
+(startup, 20 us at ss_cold), the ladder's wire load typed in picofarads (model_settling, 89 to
+92 %), and the range bit left out of the reset (logic_reset 31, logic_bench 138).
 
 The drawn cells pass their own configurations in the same CI run (SIGNOFF PASS, zero DRC errors in
 KLayout's deck and Magic's full rules, LVS matched):
@@ -64,9 +72,9 @@ KLayout's deck and Magic's full rules, LVS matched):
 | `signoff/bias_core.toml` | core_startup, 10 us supply ramp | at most 10 us | 1.83 us at ff_hot | 1121 um2 | 90 fF |
 
 The input pair misses its design target of 50 mV over vdsat at code 16 at fs_hot_low (-17 mV),
-where INL is still met. That target, and what is not built yet, stand in `signoff/pending`. The
-design notes give the crossings of the specification's ranges, which run outside CI
-(`make crossings`), and the schematic against the extracted core.
+where INL is still met. That target stands in `signoff/pending`, which CI prints. The design notes
+give the crossings of the specification's ranges, which run outside CI (`make crossings`), the
+schematic against the extracted core, and the model's way to its agreement.
 
 ![buffer_ota](doc/plots/buffer_ota.png) ![bias_core](doc/plots/bias_core.png)
 
@@ -77,8 +85,10 @@ make          # synthesises the register, types out the generated netlists, draw
 make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
-Longer runs outside CI, whose results are in the design notes: `make crossings`, `make headroom`,
-`make nulling` and `make plots`.
+Longer runs outside CI, whose results are in the design notes and the datasheet: `make crossings`,
+`make headroom`, `make nulling`, `make plots`, `make model-sweep` (the model over all 256 codes in
+both gains at every corner of a model run) and `make datasheet` (the datasheet's curves from a
+sign-off run, named by `SIGNOFF_RUN`).
 
 `make test` prints `signoff/pending` before it runs sign-off. The sign-off tool is `signoff`,
 which the project needs installed (it is not part of this repository). The last line of a run is
@@ -86,10 +96,11 @@ its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every 
 `signoff/pending`, and `SIGNOFF FAIL` fails CI. Single benches run while designing with
 `signoff sim signoff/dac8.toml BENCH --corner tt`.
 
-Other tools needed: ngspice 45, Yosys with `read_slang`, Magic, Netgen and KLayout, the SKY130 PDK
-under `$PDK_ROOT`, and Python 3 with numpy and pytest (the klayout module of `$PYTHON_EXE` for
-`make plots`). `.ci/run` installs the Python packages and any
-missing distribution tools, then runs `make test`.
+Other tools needed: ngspice 45, Yosys with `read_slang`, Magic, Netgen, KLayout, OpenVAF, Icarus
+Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`,
+and Python 3 with numpy and pytest (the klayout module of `$PYTHON_EXE` for `make plots`, and
+matplotlib for `make datasheet`). `.ci/run` installs the Python packages and any missing
+distribution tools, then runs `make test`.
 
 ## Contents
 
@@ -98,8 +109,10 @@ missing distribution tools, then runs `make test`.
 | cells/ | one hand-written SPICE subcircuit a block, and the top level `dac8.spice` |
 | layout/ | Magic Tcl scripts of the drawn core, buffer_ota and bias_core |
 | rtl/ | `dac8_ctrl.sv`, the register |
-| scripts/ | the register's Yosys script and its SPICE type-out, the layout plot |
+| model/ | `dac8.va`, the Verilog-A model |
+| flow/ | the register's OpenROAD flow: configuration, SDC, run script |
+| scripts/ | the register's Yosys script and its SPICE type-out, the layout plot, the model sweep and the datasheet plots |
 | benches/ | ngspice decks, their measurement scripts, the generated register stimuli, and `crossings.toml` (corners outside CI) |
 | signoff/ | `dac8.limits.toml` (the specification's rows, a locked copy), `dac8.toml`, one analog configuration a drawn cell, `pending` |
 | tests/ | pytest for the scripts; `cases/` (inputs written here), `faults/` (planted bugs) |
-| doc/ | design review, design notes, `plots/` |
+| doc/ | datasheet, design review, design notes, `plots/` |
