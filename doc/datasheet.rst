@@ -82,7 +82,7 @@ Register
      - output range, loaded with the code
 
 Codes 16 to 239 are specified. The output at the reset code is near 0 V and is not specified. A
-change of range moves the output by a full-scale step and settles like a code step.
+change of range at code N moves the output by N x 2.344 mV. Its settling was not simulated.
 
 Operating conditions
 --------------------

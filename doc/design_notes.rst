@@ -534,7 +534,8 @@ With the model, logic and flow benches, ``.ci/run`` on a clean clone of commit d
 empty HOME on 2026-12-25 gave SIGNOFF PASS on all three configurations, and ``make test`` took
 1451 s on 8 cores: 1340 s for the spec check on ``signoff/dac8.toml``, which now also holds the
 model bench (about 45 s a corner), the logic bench (about 10 s) and the flow (about a minute), and
-88 s for its four planted faults.
+88 s for its four planted faults. The same run on commit a123564 gave the same figures and
+verdicts in 1483 s.
 
 Behavioural model
 -----------------

@@ -35,7 +35,9 @@ run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit
 that buffer_ota and bias_core were simulated from their drawn and extracted layout, with the
 ladder, switches, gain network and register from their schematics (the register typed out from
 Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs
-at the same corner. The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum.
+at the same corner. The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum. The
+same CI run on commit a123564 gave the same `spec/values.csv`, SIGNOFF PASS on all three
+configurations, and took 1483 s.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
