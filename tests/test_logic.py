@@ -5,6 +5,60 @@ import pytest
 import logic
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+REGISTER_VCD = """$timescale 1ns $end
+$scope module dac8_cosim $end
+$var wire 1 ! q7 $end
+$var wire 1 " q6 $end
+$var wire 1 # q5 $end
+$var wire 1 $ q4 $end
+$var wire 1 % q3 $end
+$var wire 1 & q2 $end
+$var wire 1 ' q1 $end
+$var wire 1 ( q0 $end
+$var wire 1 ) range_q $end
+$upscope $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+0%
+0&
+0'
+0(
+0)
+$end
+#11
+1!
+1(
+1)
+"""
+
+GARBLED_VCD = """$timescale 1 fs $end
+$var wire 1 ! q0 $end
+$enddefinitions $end
+#0
+0!
+#1000
+2!
+"""
+
+
+@pytest.fixture
+def register_vcd(tmp_path):
+    path = tmp_path / "register.vcd"
+    path.write_text(REGISTER_VCD)
+    return path
+
+
+@pytest.fixture
+def garbled_vcd(tmp_path):
+    path = tmp_path / "garbled.vcd"
+    path.write_text(GARBLED_VCD)
+    return path
+
 LSB = 0.6 / 256
 
 
@@ -105,15 +159,15 @@ def test_sequence_rejects_a_change_outside_the_period():
 
 # waveforms of the register
 
-def test_vcd_reads_times_in_seconds_and_ids_that_look_like_keywords():
-    changes = logic.read_vcd(CASES / "logic_register.vcd")
+def test_vcd_reads_times_in_seconds_and_ids_that_look_like_keywords(register_vcd):
+    changes = logic.read_vcd(register_vcd)
     assert changes["q0"] == [(0, "0"), (pytest.approx(11e-9, rel=1e-12), "1")]
     assert changes["q4"] == [(0, "0")]
     assert changes["range_q"][-1] == (pytest.approx(11e-9, rel=1e-12), "1")
 
 
-def test_word_is_msb_first_and_unknown_before_the_first_change():
-    changes = logic.read_vcd(CASES / "logic_register.vcd")
+def test_word_is_msb_first_and_unknown_before_the_first_change(register_vcd):
+    changes = logic.read_vcd(register_vcd)
     assert logic.word(changes, logic.Q_BITS, 10e-9) == 0
     assert logic.word(changes, logic.Q_BITS, 12e-9) == 0x81
     assert logic.word(changes, ["q7", "q6"], 12e-9) == 2
@@ -143,9 +197,9 @@ def test_vcd_rejects_garbled_input(tmp_path, text, message):
         logic.read_vcd(path)
 
 
-def test_vcd_rejects_a_state_it_does_not_know():
+def test_vcd_rejects_a_state_it_does_not_know(garbled_vcd):
     with pytest.raises(logic.BenchError, match="value change '2!'"):
-        logic.read_vcd(CASES / "logic_garbled.vcd")
+        logic.read_vcd(garbled_vcd)
 
 
 def test_vcd_missing_fails(tmp_path):
@@ -158,33 +212,33 @@ def test_vcd_missing_fails(tmp_path):
 STATES = [(0, 0, 0), (10_000, 0x81, 1), (30_000, 0x81, 1)]
 
 
-def test_register_check_passes_outputs_one_delay_after_the_edge():
-    changes = logic.read_vcd(CASES / "logic_register.vcd")
+def test_register_check_passes_outputs_one_delay_after_the_edge(register_vcd):
+    changes = logic.read_vcd(register_vcd)
     assert logic.check_register(STATES, changes, 40_000) == (6, [])
 
 
-def test_register_check_catches_a_late_output(tmp_path):
+def test_register_check_catches_a_late_output(tmp_path, register_vcd):
     path = tmp_path / "late.vcd"
-    path.write_text((CASES / "logic_register.vcd").read_text().replace("#11", "#31"))
+    path.write_text(register_vcd.read_text().replace("#11", "#31"))
     checks, failures = logic.check_register(STATES, logic.read_vcd(path), 40_000)
     assert checks == 6
     assert failures == ["29.5 ns: q = 0, expected 129", "29.5 ns: range_q = 0, expected 1"]
 
 
-def test_register_check_catches_a_wrong_code():
-    changes = logic.read_vcd(CASES / "logic_register.vcd")
+def test_register_check_catches_a_wrong_code(register_vcd):
+    changes = logic.read_vcd(register_vcd)
     states = [(0, 0, 0), (10_000, 0x80, 1)]
     assert logic.check_register(states, changes, 20_000)[1] == ["19.5 ns: q = 129, expected 128"]
 
 
-def test_register_check_skips_unknown_reference_and_short_intervals():
-    changes = logic.read_vcd(CASES / "logic_register.vcd")
+def test_register_check_skips_unknown_reference_and_short_intervals(register_vcd):
+    changes = logic.read_vcd(register_vcd)
     states = [(0, None, None), (8_000, 0, 0), (9_000, 0, 0), (10_000, 0x81, 1)]
     assert logic.check_register(states, changes, 20_000) == (2, [])
 
 
-def test_register_check_needs_every_output():
-    changes = logic.read_vcd(CASES / "logic_register.vcd")
+def test_register_check_needs_every_output(register_vcd):
+    changes = logic.read_vcd(register_vcd)
     del changes["range_q"]
     with pytest.raises(logic.BenchError, match="no signal range_q"):
         logic.check_register(STATES, changes, 40_000)
