@@ -153,7 +153,7 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
         I(src, vss) <+ 1e-12 * V(src, vss);
         I(d2, vss) <+ 1e-12 * V(d2, vss);
 
-        // gate charge against the true source voltage, src + vsg_offset. a part alpha of each
+        // gate charge against the true source voltage, src + offset. a part alpha of each
         // gate's capacitance stays when its device is cut off, the rest follows the device's
         // share of the tail current, taken from the gate voltages rather than the source node,
         // which would make the charge stiff
