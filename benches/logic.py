@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+import top
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "dac8_ctrl.sv"
@@ -357,31 +359,12 @@ def within_range(samples):
 
 def read_waveform(path):
     """Columns time, v(out) and v(vref), picked by the names that wrdata writes on the first line."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: cannot read: {error}") from None
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    names = lines[0].split()
-    missing = [name for name in WAVEFORM_NAMES if name not in names]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)} in {lines[0]!r}")
-    picks = [names.index(name) for name in WAVEFORM_NAMES]
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: cannot read {line!r}") from None
-        if len(values) != len(names) or not all(numpy.isfinite(values)):
-            raise BenchError(f"{path}:{number}: expected {len(names)} finite numbers, got {line!r}")
-        rows.append([values[pick] for pick in picks])
-    if len(rows) < 2:
+        table = top.read(path, WAVEFORM_NAMES)
+    except top.BenchError as error:
+        raise BenchError(str(error)) from None
+    if len(table) < 2:
         raise BenchError(f"{path}: fewer than two rows")
-    table = numpy.array(rows)
     if numpy.any(numpy.diff(table[:, 0]) < 0):
         raise BenchError(f"{path}: time is not in order")
     return table

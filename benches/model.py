@@ -348,15 +348,21 @@ def tail_copy(netlist):
     return ".subckt tail_copy drain vbp vdd\n" + "\n".join(lines) + "\n.ends tail_copy\n"
 
 
-def fit_tail(drain_voltage, current, vdd, vsd_ref, clm_low=0.4, knee=0.1):
-    """Tail current at its quiescent source-drain voltage, its relative slope above the knee,
-    and the saturation voltage for which tanh(vsd / vsat) gives its current at the knee."""
+def _sweep(drain_voltage, current, name):
+    """A DC sweep's drain voltages and current magnitudes, at least 20 finite points."""
     drain_voltage = np.asarray(drain_voltage, dtype=float)
     current = np.abs(np.asarray(current, dtype=float))
     if drain_voltage.shape != current.shape or drain_voltage.ndim != 1 or len(current) < 20:
-        raise ValueError("tail sweep is garbled")
+        raise ValueError(f"{name} sweep is garbled")
     if not (np.all(np.isfinite(drain_voltage)) and np.all(np.isfinite(current))):
-        raise ValueError("tail sweep holds non-finite values")
+        raise ValueError(f"{name} sweep holds non-finite values")
+    return drain_voltage, current
+
+
+def fit_tail(drain_voltage, current, vdd, vsd_ref, clm_low=0.4, knee=0.1):
+    """Tail current at its quiescent source-drain voltage, its relative slope above the knee,
+    and the saturation voltage for which tanh(vsd / vsat) gives its current at the knee."""
+    drain_voltage, current = _sweep(drain_voltage, current, "tail")
     vsd = vdd - drain_voltage
     keep = vsd >= 0
     order = np.argsort(vsd[keep])
@@ -405,12 +411,7 @@ def mirror_copy(netlist):
 
 def fit_mirror(drain_voltage, current, diode_voltage, low=0.2):
     """Relative slope of the mirror's output current against its drain voltage, above low."""
-    drain_voltage = np.asarray(drain_voltage, dtype=float)
-    current = np.abs(np.asarray(current, dtype=float))
-    if drain_voltage.shape != current.shape or drain_voltage.ndim != 1 or len(current) < 20:
-        raise ValueError("mirror sweep is garbled")
-    if not (np.all(np.isfinite(drain_voltage)) and np.all(np.isfinite(current))):
-        raise ValueError("mirror sweep holds non-finite values")
+    drain_voltage, current = _sweep(drain_voltage, current, "mirror")
     band = drain_voltage >= low
     if band.sum() < 10 or not low < diode_voltage < drain_voltage[-1]:
         raise ValueError("mirror sweep does not span its fit band")

@@ -19,19 +19,20 @@ class BenchError(Exception):
     pass
 
 
-def read(path):
+def read(path, names=NAMES):
     """Columns are picked by the names on the first line, which wrdata writes."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read: {error}") from None
     if not lines:
         raise BenchError(f"{path}: empty")
-    names = lines[0].split()
-    missing = [name for name in NAMES if name not in names]
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)} in {lines[0]!r}")
-    picks = [names.index(name) for name in NAMES]
+    picks = [header.index(name) for name in names]
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -39,8 +40,8 @@ def read(path):
             values = [float(field) for field in line.split()]
         except ValueError:
             raise BenchError(f"{path}:{number}: cannot read {line!r}") from None
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: expected {len(names)} finite numbers, got {line!r}")
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: expected {len(header)} finite numbers, got {line!r}")
         rows.append([values[pick] for pick in picks])
     if not rows:
         raise BenchError(f"{path}: no data")
