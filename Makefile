@@ -12,7 +12,11 @@ FIXED_GATE := 1.2793
 
 .PHONY: all layout plots test pytest signoff crossings headroom nulling model-sweep datasheet clean
 
-all: build/dac8_ctrl.spice build/model/dac8.osdi $(STIMULI) layout
+all: cells/buffer_ota.spice build/dac8_ctrl.spice build/model/dac8.osdi $(STIMULI) layout
+
+# buffer, one instance a drawn finger
+cells/buffer_ota.spice: cells/buffer_ota.py
+	$(PYTHON) cells/buffer_ota.py $@
 
 # register, synthesised to kit cells and typed out as spice
 build/dac8_ctrl.json: rtl/dac8_ctrl.sv scripts/synth_ctrl.tcl
