@@ -6,7 +6,7 @@ LAYOUTS := buffer_ota bias_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CI_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,fs_hot_low
-CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss_cold_low_rc_low,tt_low,tt_high
+CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss_cold_low_rc_low,tt_low,tt_high,tt_cold_high,ss_cold_high,sf_cold_high,fs_cold_high
 JOBS ?= 8
 FIXED_GATE := 1.2793
 
@@ -57,7 +57,7 @@ doc/plots/%.png: build/layout/%.gds scripts/plot_layout.py
 # target goes on, so that failures are recorded too
 crossings: all
 	mkdir -p build/reports
-	-signoff sim benches/crossings.toml linearity offset loop startup settle -j $(JOBS) --samples 0 \
+	-signoff sim benches/crossings.toml linearity offset loop startup branch dead_start settle -j $(JOBS) --samples 0 \
 		--corner $(CROSSINGS) --out build/crossings > build/reports/crossings.log 2>&1
 	cat build/crossings/spec/table.md
 

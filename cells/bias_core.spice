@@ -16,15 +16,17 @@ xr rtop vss vss sky130_fd_pr__res_high_po w=1.41 l=71.25
 
 * start-up
 * the pull-up is four long pmos in series with the gate at vss, about 0.17 ua at tt and
-* 0.26 ua at ff, 1.98 v, 85 c once the core runs. its gate must not go to vbn, because the
+* 0.26 to 0.30 ua at ff, 1.98 v once the core runs. its gate must not go to vbn, because the
 * gate capacitance then lifts vbn with the supply ramp and xst2 holds kick low.
 * l = 16, because l = 20 at w = 0.42 has no valid ss model
 xst1a s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst1b s2 vss s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst1c s3 vss s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst1d kick vss s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak, so that subthreshold current at a dead vbn cannot hold kick low
-xst2 kick vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sized at -40 c, 1.98 v, where the pull-up is strongest. with the core running it can sink
+* 5.9 to 7.3 times the pull-up's current over the five processes, so kick stays near 10 mv.
+* at a dead vbn it leaks 26 pa at ff, 85 c. 1.5/1.5 lies inside one bin (w 1 to 3, l 1 to 2)
+xst2 kick vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * source on vbn, so it is reverse biased once the core runs
 xst3 vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_core

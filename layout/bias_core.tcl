@@ -152,7 +152,7 @@ rect m3 10.545 2.075 10.945 6.6
 
 # start-up detector and kick device
 device xst3 21.6 0.5 0 $nfet w 1 l 1 nf 1 guard 0
-device xst2 25.6 0 0 $nlvt w 0.42 l 4 nf 1 guard 0
+device xst2 26.85 0 0 $nlvt w 1.5 l 1.5 nf 1 guard 0
 
 # start-up pull-up, four in series from a (top) to d
 set stack {xst1a xst1b xst1c xst1d}
@@ -163,7 +163,7 @@ for {set i 0} {$i < 4} {incr i} {
 
 # vbp and vbn buses out to the detector and kick device
 rect m2 16.5 0.3 21.15 0.7
-rect m2 16.0 2.075 25.8 2.475
+rect m2 16.0 2.075 27.0 2.475
 
 # xst3, drain on vbp, source up to vbn
 via1 20.955 0.5
@@ -171,10 +171,10 @@ via1 22.245 0.7
 rect m2 22.115 0.52 22.375 2.475
 
 # xst2, gate up to vbn, source down to vss
-via1 25.6 0.485
-rect m2 25.47 0.485 25.73 2.475
-via1 23.455 0
-rect m2 23.325 -1.4 23.585 0
+via1 26.85 1.025
+rect m2 26.72 1.025 26.98 2.475
+via1 25.955 0
+rect m2 25.825 -1.4 26.085 0
 
 # kick, from xst2's drain and xst3's gate up to the end of the pull-up
 via12 21.6 -0.275
