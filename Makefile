@@ -8,9 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CI_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,fs_hot_low
 CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss_cold_low_rc_low,tt_low,tt_high,tt_cold_high,ss_cold_high,sf_cold_high,fs_cold_high
 JOBS ?= 8
-FIXED_GATE := 1.2793
+FIXED_GATE := 1.2493
 
-.PHONY: all layout plots test pytest signoff crossings headroom nulling model-sweep datasheet clean
+.PHONY: all layout plots test pytest signoff crossings headroom nulling inl-mismatch model-sweep datasheet clean
 
 all: cells/buffer_ota.spice build/dac8_ctrl.spice build/model/dac8.osdi $(STIMULI) layout
 
@@ -72,6 +72,13 @@ headroom: all
 	grep '^headroom ' build/reports/headroom.log
 	cat build/headroom/spec/table.md
 
+# inl over 100 mismatch samples at fs_hot_low in both gains, five times the draw that ci runs
+inl-mismatch: all
+	mkdir -p build/reports
+	-signoff sim benches/crossings.toml linearity -j $(JOBS) --corner fs_hot_low \
+		--out build/inl_mismatch > build/reports/inl_mismatch.log 2>&1
+	grep '^linearity \|^row ' build/reports/inl_mismatch.log
+
 # the replica-biased nulling device against its gate held at the replica's tt value
 nulling: all build/buffer_ota_fixed_gate.spice
 	mkdir -p build/reports
@@ -84,7 +91,7 @@ nulling: all build/buffer_ota_fixed_gate.spice
 
 build/buffer_ota_fixed_gate.spice: cells/buffer_ota.spice
 	mkdir -p build
-	sed -e '/^xm8 /d' -e '/^xm10 /d' -e '/^xm11 /d' -e 's/^\.ends buffer_ota/vgate vz vss $(FIXED_GATE)\n&/' $< > $@
+	sed -e '/^xm8 /d' -e '/^xm10 /d' -e '/^xm11_/d' -e 's/^\.ends buffer_ota/vgate vz vss $(FIXED_GATE)\n&/' $< > $@
 
 # the model over all codes at each corner of a model run, and the datasheet plots from a
 # sign-off run; both run outside CI

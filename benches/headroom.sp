@@ -32,12 +32,12 @@ x239 vdd vdd vdd vdd vss vdd vdd vdd range_level vref239 out239 vdd vss code_cha
 .control
 op
 
-* pair at code 16, the worse of its two devices
+* pair at code 16, the worse of its two devices, each read at its first finger
 let tail16 = v(x16.xanalog.xota.tail)
 let sd1 = tail16 - v(x16.xanalog.xota.v1)
 let sd2 = tail16 - v(x16.xanalog.xota.d2)
-let sat1 = @m.x16.xanalog.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let sat2 = @m.x16.xanalog.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let sat1 = @m.x16.xanalog.xota.xmp1_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let sat2 = @m.x16.xanalog.xota.xmp2_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let pair_vsd_mv = 1000 * sd1
 let pair_vdsat_mv = 1000 * sat1
 if sd2 - sat2 < sd1 - sat1
@@ -55,7 +55,7 @@ echo "mirror_gate_mv = $&mirror_gate_mv"
 
 * tail at code 239
 let tail_vsd_mv = 1000 * (v(vdd) - v(x239.xanalog.xota.tail))
-let tail_vdsat_mv = 1000 * @m.x239.xanalog.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tail_vdsat_mv = 1000 * @m.x239.xanalog.xota.xtail_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "tail_vdsat_mv = $&tail_vdsat_mv"

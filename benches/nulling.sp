@@ -14,7 +14,8 @@ cload out 0 2p
 
 .control
 op
-let gm6_ms = 1000 * @m.xbuffer.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]
+* m6 is 240 alike fingers, and this bench runs without mismatch
+let gm6_ms = 240000 * @m.xbuffer.xm6_0.msky130_fd_pr__nfet_01v8_lvt[gm]
 let rz_kohm = 0.001 / @m.xbuffer.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
 let rz_gm6 = rz_kohm * gm6_ms
 let gate_v = v(xbuffer.vz)
