@@ -426,11 +426,12 @@ and whose DRC (KLayout's deck and Magic's full rules) and LVS must pass.
      - Wiring (fF)
    * - buffer_ota
      - PMOS current sources in 8/1 fingers, the bias diode's unit. Pair in 10/2 fingers, common
-       centroid with dummies. Mirror in 5/1 fingers, interdigitated with dummies. M6 and M11 in
-       6/1 fingers, M11's eleven fingers spread among M6's 120. Cc as two 22.63 um MIM squares.
-       Substrate ring and a tap band across the second stage, n-tap ring round the n-well.
-     - 6026
-     - 708
+       centroid with dummies. Mirror in 6/1.25 fingers, two rows of 32 with dummies, ABBA over
+       BAAB, so that a gradient in either direction cancels. M6 and M11 in 6/0.75 fingers in six
+       rows, M11's 22 fingers spread among M6's 240. Cc as two 25 um MIM squares. Substrate ring
+       with tap bands below the mirror and across the second stage, n-tap ring round the n-well.
+     - 8537
+     - 1018
    * - bias_core
      - K units round M1 in one row with dummies. xm4 and xm3 as single 8/1 fingers side by side
        with dummies. Resistor as one res_high_po snake of four 18.21 um segments. Substrate ring
@@ -767,7 +768,8 @@ Metal1 spacing at the pair's dummy
 
 Latch-up spacing in the second stage
    Magic's LU.2 rule flagged NMOS diffusion in the middle of the second stage more than 15 um from
-   a substrate tap. Fix: a tap band across the second stage.
+   a substrate tap. Fix: tap bands across the second stage, which put the middle of every NMOS
+   row within 13 um of a tap.
 
 Narrow PMOS fingers drew more current
    With the buffer's current sources in 4/1 fingers, the supply current at tt was 107.3 uA

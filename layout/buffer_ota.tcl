@@ -195,19 +195,19 @@ proc ring {diff contact x1 y1 x2 y2} {
 # floorplan
 set y_a 2.0
 set y_b -9.5
-set y_c -22.2
-set y_d {-29.6 -37.5 -46.9 -54.8}
-set y_tap -42.2
-set y_e -61.2
-set ring_x 24.5
+set y_c {-22.5 -30.4}
+set y_d {-39.8 -47.7 -55.6 -65.0 -72.9 -80.8}
+set y_tap {-35.1 -60.3}
+set y_e -87.2
+set ring_x 27.5
 set nwell_top 7.7
 set nwell_bottom -16.2
 set psub_top -18.0
-set psub_bottom -64.1
-set y_cap -77.6
-set edge 30.8
+set psub_bottom -90.1
+set y_cap -104.8
+set edge 33.8
 
-array set trunk {v1 -26.0 va -27.2 vz -28.4 vbp -29.6 out 26.0 tail 27.2 d2 28.4}
+array set trunk {v1 -29.0 va -30.2 vz -31.4 vbp -32.6 out 29.0 tail 30.2 d2 31.4}
 
 # pmos current sources in 8/1 fingers, the unit of the bias core's diode
 # xm7 and the tail share a centroid, xm8's single finger ends the row
@@ -224,29 +224,39 @@ set gates_b [chain_gates $strips_b {v1 inp d2 inn}]
 place pair pfet_01v8_lvt 10 2 [expr {[llength $strips_b] - 1}] 0 $y_b
 row pair $strips_b $gates_b {tail 3.0 v1 0.0 d2 -3.0} {inp top inn bottom}
 
-# nmos mirror, interdigitated
-set drains_c {d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2}
-set strips_c [chain $drains_c vss]
-set gates_c [chain_gates $strips_c {d2 d2 v1 d2}]
-place mirror nfet_01v8_lvt 5 1 [expr {[llength $strips_c] - 1}] 0 $y_c
-row mirror $strips_c $gates_c {d2 1.5 vss 0.0 v1 -1.5} {d2 bar}
-
-# second stage, with the replica xm11 among its fingers
-# xm11 has eleven fingers, so one row ends on a single xm11 finger
-set drains_d {
-    {out out out out out out out va out out out out out out out out}
-    {out out out out out out out va out out out out out out out out}
-    {out out out out va out out out out out out out va out out out out}
-    {out out out out out out out out va out out out out out out out}
+# nmos mirror in two rows, ABBA over BAAB
+set drains_c {
+    {d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2}
+    {v1 d2 d2 v1 v1 d2 d2 v1 v1 d2 d2 v1 v1 d2 d2 v1}
 }
 set index 0
-foreach drains $drains_d y $y_d end {"" va "" ""} {
+foreach drains $drains_c y $y_c {
+    set name mirror[incr index]
+    set strips [chain $drains vss]
+    set gates [chain_gates $strips {d2 d2 v1 d2}]
+    place $name nfet_01v8_lvt 6 1.25 [expr {[llength $strips] - 1}] 0 $y
+    row $name $strips $gates {d2 1.8 vss 0.0 v1 -1.8} {d2 bar}
+}
+
+# second stage, with the replica xm11 among its fingers
+# xm11 takes two drains a row, one in the shorter fourth row, symmetric about the row's middle
+set drains_d {
+    {out out out out out va out out out out out out out out out out va out out out out out}
+    {out out va out out out out out out out out out out out out out out out out va out out}
+    {out out out out out va out out out out out out out out out out va out out out out out}
+    {out out out out out out out out out out va out out out out out out out out out out}
+    {out out va out out out out out out out out out out out out out out out out va out out}
+    {out out out out out va out out out out out out out out out out va out out out out out}
+}
+set index 0
+foreach drains $drains_d y $y_d {
     set name stage[incr index]
-    set strips [chain $drains vss $end]
+    set strips [chain $drains vss]
     set gates [chain_gates $strips {out v1 va va}]
-    place $name nfet_01v8_lvt 6 1 [expr {[llength $strips] - 1}] 0 $y
+    place $name nfet_01v8_lvt 6 0.75 [expr {[llength $strips] - 1}] 0 $y
     row $name $strips $gates {vss 1.8 va 0.0 out -1.8} {v1 top}
 }
+set stages {stage1 stage2 stage3 stage4 stage5 stage6}
 
 # nulling device and replica diode
 place m10 nfet_01v8_lvt 0.42 1 1 -20.0 $y_e
@@ -256,7 +266,7 @@ row mz {v1 cz} {vz} {} {vz top}
 
 # compensation capacitor, two halves
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 22.63 l 22.63 nx 2 ny 1
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 25 l 25 nx 2 ny 1
 select cell cc
 set bbox [box values]
 move to [um [expr {-([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}]] [um [expr {$y_cap - ([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]]
@@ -267,11 +277,13 @@ rect nwell [expr {-$ring_x - 0.6}] [expr {$nwell_bottom - 0.6}] [expr {$ring_x +
 ring nsd nsc [expr {-$ring_x}] $nwell_bottom $ring_x $nwell_top
 ring psd psc [expr {-$ring_x}] $psub_bottom $ring_x $psub_top
 
-# substrate taps across the middle of the second stage, for latch-up spacing
-band psd psc [expr {-$ring_x}] $y_tap $ring_x $y_tap
+# substrate taps below the mirror and across the second stage, for latch-up spacing
+foreach y $y_tap {
+    band psd psc [expr {-$ring_x}] $y $ring_x $y
+}
 
 # supplies to the rings
-foreach name {sources mirror stage1 stage2 stage3 stage4} offset {2.4 0.0 1.8 1.8 1.8 1.8} {
+foreach name [list sources mirror1 mirror2 {*}$stages] offset {2.4 0.0 0.0 1.8 1.8 1.8 1.8 1.8 1.8} {
     lassign $dev($name) x y
     set y [expr {$y + $offset}]
     hwire -$ring_x $ring_x $y
@@ -301,9 +313,11 @@ to_trunk sources tail -2.4
 to_trunk pair tail 3.0
 to_trunk pair v1 0.0
 to_trunk pair d2 -3.0
-to_trunk mirror v1 -1.5
-to_trunk mirror d2 1.5
-foreach name {stage1 stage2 stage3 stage4} {
+foreach name {mirror1 mirror2} {
+    to_trunk $name v1 -1.8
+    to_trunk $name d2 1.8
+}
+foreach name $stages {
     to_trunk $name out -1.8
     to_trunk $name va 0.0
     lassign [gate_bar $name v1] x1 x2
@@ -317,11 +331,13 @@ via1 [finger sources 1] $yp
 strap [finger sources 1] $yp vbp
 
 # mirror gates to the diode drains
-gate_rail mirror
-set xg [finger mirror [expr {[lindex $dev(mirror) 4] - 2}]]
-set yp [pad_y mirror top]
-via1 $xg $yp
-strap $xg $yp d2
+foreach name {mirror1 mirror2} {
+    gate_rail $name
+    set xg [finger $name [expr {[lindex $dev($name) 4] - 2}]]
+    set yp [pad_y $name top]
+    via1 $xg $yp
+    strap $xg $yp d2
+}
 
 # input gates
 lassign [gate_bar pair inp] x1 x2
@@ -352,10 +368,10 @@ set xc [strip mz 1]
 via1 $xc [expr {$y + 0.6}]
 rect m2 [expr {$xc - 0.13}] [expr {$y - 0.6}] [expr {$xc + 0.13}] [expr {$y + 0.6}]
 via2 $xc [expr {$y - 0.6}]
-vwire $xc [expr {$y - 0.6}] [expr {$y_cap + 11.0}]
+vwire $xc [expr {$y - 0.6}] [expr {$y_cap + 12.2}]
 
 # trunks
-set y_bus [expr {$y_cap + 12.4}]
+set y_bus [expr {$y_cap + 13.6}]
 lappend taps(out) $y_bus
 lappend taps(vbp) $y_e
 foreach net [array names taps] {
@@ -365,15 +381,16 @@ via3 $trunk(out) $y_bus
 
 # capacitor plates: bottoms joined across the gap, tops brought up to the out bus
 rect m3 -1.0 [expr {$y_cap - 5.0}] 1.0 [expr {$y_cap + 5.0}]
-foreach x {-13.0 12.0} {
-    rect m4 [expr {$x - 1.0}] [expr {$y_cap + 10.0}] [expr {$x + 1.0}] [expr {$y_bus + 0.25}]
+foreach x {-14.0 14.0} {
+    rect m4 [expr {$x - 1.0}] [expr {$y_cap + 11.0}] [expr {$x + 1.0}] [expr {$y_bus + 0.25}]
 }
-rect m4 -14.0 [expr {$y_bus - 0.25}] [expr {$trunk(out) + 0.2}] [expr {$y_bus + 0.25}]
+rect m4 -15.0 [expr {$y_bus - 0.25}] [expr {$trunk(out) + 0.2}] [expr {$y_bus + 0.25}]
 
 # ports
 proc pin {net layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
+    port make
 }
 pin inp m2 [expr {-$edge + 0.2}] [pad_y pair top]
 pin inn m2 [expr {$edge - 0.2}] [pad_y pair bottom]
