@@ -7,7 +7,7 @@ its cause and fix. The buffer_ota and bias_core cells are drawn, and every ``sig
 register from their schematics. Runs with ``--schematic`` use the schematics throughout. Runs named
 scratch were plain ngspice decks or copies of the project outside the repository, with the same
 model files, and are not repeated by CI. Unless a run names another commit, it was made on commit
-7839560.
+5ed5255.
 
 Input range at the fs corner
 ----------------------------
@@ -23,78 +23,135 @@ where the bottom is worst at fs, 85 C, 1.62 V and the top at sf, -40 C, 1.62 V. 
 n-well at vdd the body effect makes Vsg larger at the bottom than at the top, which helps both ends.
 The design target is 50 mV over each device's own vdsat at both ends, a sum of 100 mV.
 
-.. list-table:: Headroom budget in gain 2, mV (now from ``make headroom``, the first cut from a scratch deck)
+.. list-table:: Headroom budget in gain 2, mV (``make headroom``, the first cut from a scratch deck)
    :header-rows: 1
 
    * - Term
      - First cut
+     - Commit 7839560
      - Now
    * - vdd
+     - 1620
      - 1620
      - 1620
    * - input range
      - -522.5
      - -522.5
+     - -522.5
    * - Vsg at sf_cold_low, code 239, less Vsg at fs_hot_low, code 16
      - -268
      - -275
+     - -278
    * - max(v1, d2) at fs_hot_low, code 16
      - -498
      - -451
+     - -411
    * - vdsat of the pair at fs_hot_low
      - -170
      - -158
+     - -154
    * - vdsat of the tail at sf_cold_low
      - -101
      - -101
+     - -99
    * - sum of the two margins
      - 61
      - 112
+     - 155
    * - margin at the bottom (pair), at the top (tail)
      - -68, 129
      - -17, 129
+     - 24, 131
 
 The first cut had its mirror at 40/2 and its second stage at 360/1, which put d2 about 20 mV above
-v1 and both near 0.5 V at fs, 85 C. The mirror is now 80/1 at the same area, which lowers d2 by
-47 mV, and the second stage 720/1, which brings v1 level with d2 at code 16 in gain 1, where the
-second stage is in its linear region. With both drains level the two pair devices stay alike even
-near the edge of saturation, and the offset that a pair in its linear region adds cancels to first
-order. Cc went from 1.48 to 2.05 pF for the larger second-stage gate (3.0 pF at tt).
+v1 and both near 0.5 V at fs, 85 C. Commit 7839560 had the mirror at 80/1 and the second stage at
+720/1, which brought v1 level with d2 at code 16 in gain 1, where the second stage is in its
+linear region. With both drains level the two pair devices stay alike even near the edge of
+saturation, and the offset that a pair in its linear region adds cancels to first order.
 
-The sum now closes, but its split does not. Moving headroom from the top to the bottom needs a
-larger pair Vsg at both ends, which only a denser pair gives, and in moderate inversion its vdsat
-rises almost as fast. Scratch runs of the headroom deck with the pair at 56/2.86 and 40/4 (same
-area, with the mirror at 80/1 and the second stage at 360/1) raised the bottom by 9 and 17 mV and
-cost the top 27 and 60 mV. A regular-threshold pfet_01v8 pair moves Vsg by about 0.4 V, past the
-top's room. So the pair stays 17 mV below its vdsat at code 16 at fs_hot_low. The limit that binds
-there is INL, which is met (0.80 LSB in gain 1, below), and the missed target stands in
-``signoff/pending``. Changing the second stage's structure to lower v1 was not pursued, because
-the specification fixes a PMOS pair over a low-threshold NMOS mirror.
+Moving headroom from the top to the bottom through the pair needs a larger pair Vsg at both ends,
+which only a denser pair gives, and in moderate inversion its vdsat rises almost as fast. Scratch
+runs of the headroom deck with the pair at 56/2.86 and 40/4 (same area, with the mirror at 80/1
+and the second stage at 360/1) raised the bottom by 9 and 17 mV and cost the top 27 and 60 mV. A
+regular-threshold pfet_01v8 pair moves Vsg by about 0.4 V, past the top's room.
 
-Other sizings tried in scratch copies at fs_hot_low (``signoff sim`` with ``--schematic``):
+The NMOS gate level is the term that moves the bottom alone. max(v1, d2) appears only in the
+bottom margin, because the tail's room at code 239 depends on the input and the pair's Vsg, not
+on the gates of the mirror and the second stage. Lowering both gates together, with v1 kept level
+with d2, gives the pair its drain room back at no cost to the top. The mirror is now 32 fingers
+of 6/1.25 a side (192/1.25), the second stage 240 fingers of 6/0.75 (1440/0.75) and the replica
+M11 22 fingers of 6/0.75 (132/0.75), which keeps M11 at M6's current density. v1 and d2 at code 16
+fell from 451 to 411 mV at fs_hot_low, and the pair's margin there went from -17 to +24 mV. It is
+still below the 50 mV design target, which stays in ``signoff/pending`` with this figure. The
+limit that binds there is INL, met at nominal and across mismatch (below).
+
+Every length is off the model's bin edges for the devices that hold the bottom balance
+(nfet_01v8_lvt has L edges at 0.5, 1 and 2 um and W edges at 5, 5.05 and 7 um, so 6 um fingers at
+0.75 and 1.25 um sit inside one bin). The schematic is typed out by ``cells/buffer_ota.py`` as one
+instance a drawn finger, so the schematic and the extraction use the same bins. The linearity
+deck at fs_hot_low gives the same INL from both to within 2 nV, where the old schematic and its
+extraction differed by 0.06 LSB.
+
+The pair (10/2 fingers) and every PMOS on vbp (8/1 fingers, the bias diode included) keep their
+lengths, although 1 and 2 um are pfet_01v8_lvt bin edges. The PMOS on vbp are all one finger
+size, so their ratios hold in whichever bin that finger falls. For the pair, the buffer's sweep
+at fs_hot_low with the pair's fingers at 1.98, 2.0 and 2.02 um moved the tail node by 0.9 mV and
+INL by 0.004 LSB, so the model is continuous across that edge and no margin depends on the side
+of it that the pair falls.
+
+Sizings tried on the schematic at fs_hot_low, as one instance a finger, with the buffer, gain
+network and bias core alone and the input swept through one ladder unit over the ladder's levels
+of codes 16 to 239 (a scratch deck run by ``signoff sim --schematic``). Offset sigma is over the
+50 samples of the offset row, and the phase margin is the worst of the loop bench over both gains
+and codes 16, 128 and 239 at tt, ff_hot_low and fs_hot_low:
 
 .. list-table::
    :header-rows: 1
 
-   * - Sizes
+   * - Mirror, M6, M11, Cc
      - INL gain 1, gain 2 (LSB)
-   * - first cut (mirror 40/2, M6 360/1)
-     - 2.00, 2.51
-   * - mirror 80/1
-     - 2.78, 1.28
-   * - mirror 80/1, pair 160/1
-     - 6.22, 3.63
-   * - mirror 56/1.4
-     - 2.16, 0.39
-   * - mirror 80/1, M6 720/1 (the design)
-     - 0.74, 0.76
-   * - the same with M7 64/1
-     - 0.43, 1.19
-   * - the same with M7 48/1
-     - 0.94, 1.64
+     - Offset sigma, tt and fs_hot_low (mV)
+     - Phase margin (deg)
+   * - 80/1, 720/1, 66/1, 2.05 pF (commit 7839560, as 5/1 and 6/1 fingers)
+     - 0.80, 0.65
+     - 1.67, 1.73
+     - 68.2
+   * - 108/0.75, 960/0.75, 90/0.75, 2.05 pF
+     - 0.53, 0.47
+     - not run
+     - not run
+   * - 144/0.75, 1296/0.75, 120/0.75, 2.05 pF
+     - 0.39, 0.36
+     - not run
+     - 61.0
+   * - 180/0.75, 1620/0.75, 150/0.75, 2.05 pF
+     - 0.32, 0.28
+     - not run
+     - 55.4
+   * - 144/0.75, 1296/0.75, 120/0.75, 2.3 pF
+     - 0.39, 0.36
+     - 1.71, 1.79
+     - 65.6
+   * - 288/1.5, 1296/0.75, 120/0.75, 2.3 pF
+     - 0.74, 0.30
+     - 1.27, 1.27
+     - 55.3
+   * - 240/1.25, 1296/0.75, 120/0.75, 2.3 pF
+     - 0.66, 0.19
+     - 1.47, 1.49
+     - 58.5
+   * - 192/1.25, 1440/0.75, 132/0.75, 2.5 pF (the design)
+     - 0.40, 0.17
+     - 1.45, 1.48
+     - 61.6
 
-A pair at 160/1 has a lower vdsat but also a lower Vsg and loses more at the bottom. A smaller M7
-lowers v1 below d2, which bends gain 2 the other way.
+A denser mirror and second stage lower both gates, but their gate capacitance sits on the mirror
+pole and on v1, so the phase margin falls. The mirror's own mismatch sets most of the offset:
+doubling the mirror's area took the sigma from 1.79 to 1.27 mV, and doubling the pair's took it to
+1.40 mV. A longer mirror at the same W/L also sits lower, since this kit's lvt threshold falls
+with length. The design takes the mirror to 1.25 um for offset, M6 to 240 fingers to bring v1 back
+level with d2, and Cc to 2.5 pF for the phase margin, which costs about 0.08 us of settling at
+ss_cold.
 
 .. list-table:: Headroom at both ends of the input range, mV (``make headroom``, schematic, worse gain)
    :header-rows: 1
@@ -107,106 +164,137 @@ lowers v1 below d2, which bends gain 2 the other way.
      - Tail vdsat
      - Tail margin
    * - tt
-     - 346
+     - 379
      - 107
-     - 239
+     - 272
      - 572
-     - 151
-     - 421
+     - 150
+     - 422
    * - ss_cold
-     - 414
-     - 72
-     - 342
+     - 435
+     - 71
+     - 364
      - 279
-     - 100
-     - 179
+     - 98
+     - 180
    * - ff_hot
-     - 286
-     - 147
-     - 140
+     - 326
+     - 146
+     - 180
      - 849
      - 209
-     - 639
+     - 640
    * - ff_hot_low
-     - 235
-     - 145
-     - 90
+     - 275
+     - 144
+     - 131
      - 553
      - 203
      - 350
    * - fs_hot_low
-     - 141
-     - 158
-     - -17
+     - 178
+     - 154
+     - 24
      - 598
      - 216
      - 382
    * - ss, 85 C, 1.62 V
-     - 329
-     - 122
-     - 206
-     - 433
-     - 169
-     - 264
+     - 367
+     - 121
+     - 246
+     - 434
+     - 168
+     - 265
    * - sf, -40 C, 1.62 V
-     - 511
-     - 72
-     - 439
+     - 537
+     - 71
+     - 466
      - 230
-     - 101
-     - 129
+     - 99
+     - 131
    * - sf, 85 C, 1.62 V
-     - 425
-     - 118
-     - 307
+     - 464
+     - 117
+     - 348
      - 392
-     - 162
-     - 230
+     - 160
+     - 232
    * - fs, -40 C, 1.62 V
-     - 216
-     - 91
-     - 125
+     - 238
+     - 90
+     - 147
      - 451
      - 129
      - 322
    * - ff, 85 C, 1.62 V, R and C high
-     - 229
+     - 267
      - 126
-     - 103
+     - 142
      - 577
      - 174
-     - 403
+     - 404
    * - ss, -40 C, 1.62 V, R and C low
-     - 417
+     - 439
      - 81
-     - 336
+     - 359
      - 263
-     - 116
-     - 147
-   * - tt, 1.62 V
-     - 319
-     - 106
-     - 213
-     - 426
+     - 115
      - 148
-     - 278
+   * - tt, 1.62 V
+     - 352
+     - 105
+     - 247
+     - 426
+     - 147
+     - 279
    * - tt, 1.98 V
-     - 371
+     - 404
      - 108
-     - 263
+     - 297
      - 720
-     - 154
-     - 567
+     - 153
+     - 568
+   * - tt, -40 C, 1.98 V
+     - 440
+     - 82
+     - 358
+     - 632
+     - 118
+     - 515
+   * - ss, -40 C, 1.98 V
+     - 489
+     - 77
+     - 412
+     - 563
+     - 110
+     - 453
+   * - sf, -40 C, 1.98 V
+     - 591
+     - 74
+     - 517
+     - 519
+     - 104
+     - 415
+   * - fs, -40 C, 1.98 V
+     - 286
+     - 92
+     - 194
+     - 749
+     - 135
+     - 615
 
 Buffer and nulling resistor
 ---------------------------
 
 The nulling resistor Mz (nfet_01v8_lvt 2.5/1) takes its gate from a replica branch: a 5 uA copy
 of the bias current flows through a small diode (M10, 0.42/1) stacked on a copy of the second
-stage at its own current density (M11, 66/1). The replica sets Mz's overdrive from the second
-stage's gate voltage, so Rz holds its value over process, supply and temperature.
+stage at its own current density (M11, 22 fingers of 6/0.75). The replica sets Mz's overdrive
+from the second stage's gate voltage, so Rz holds its value over process, supply and temperature.
+Mz and M10 keep L = 1, a bin edge, because no balance hangs on them: the phase margin is flat for
+Rz between about 5 and 7 kohm, and a scratch sweep of Mz's width from 1.8 to 2.5 um moved the
+worst margin by less than 2 degrees (61.0 to 62.8, with M6 at 1296/0.75 and 2.05 pF).
 
-``make nulling`` compares the replica with Mz's gate tied to a fixed 1.2793 V, the replica's value
+``make nulling`` compares the replica with Mz's gate tied to a fixed 1.2493 V, the replica's value
 at tt (the fixed-gate buffer is typed out into ``build/`` from the cell by a sed line in the
 Makefile). Both runs use the schematics. Rz is 1/gds of Mz at a 0.3 V input in gain 1. The phase
 margin is the worst over both gains and codes 16, 128 and 239 (loop bench).
@@ -221,41 +309,42 @@ margin is the worst over both gains and codes 16, 128 and 239 (loop bench).
      - Phase margin, replica (deg)
      - Phase margin, fixed (deg)
    * - tt
-     - 1.40
-     - 5.25
-     - 5.26
-     - 74.1
-     - 74.1
+     - 1.45
+     - 5.20
+     - 5.20
+     - 68.2
+     - 68.2
    * - ss_cold
-     - 1.13
-     - 5.53
-     - 7.26
-     - 77.0
-     - 80.3
-   * - ff_hot
-     - 1.72
-     - 5.04
-     - 4.81
-     - 70.1
-     - 69.5
-   * - ff_hot_low
-     - 1.56
+     - 1.17
      - 5.43
-     - 4.75
-     - 69.4
-     - 67.5
+     - 7.69
+     - 71.3
+     - 76.2
+   * - ff_hot
+     - 1.79
+     - 5.00
+     - 4.66
+     - 64.1
+     - 63.3
+   * - ff_hot_low
+     - 1.61
+     - 5.36
+     - 4.59
+     - 63.6
+     - 61.7
    * - fs_hot_low
-     - 1.60
-     - 5.22
-     - 6.88
-     - 67.9
-     - 69.3
+     - 1.66
+     - 5.11
+     - 6.68
+     - 61.6
+     - 63.8
 
-The replica holds Rz within -4 % and +5 % of its tt value, where the fixed gate lets it move from
--10 % to +38 %. Note that Rz does not follow 1/gm6, which moves by -20 % to +23 % because M6 runs
-in weak inversion. The margin is flat for Rz between about 5 and 7 kohm, so the replica moves the
-phase margin by at most 3.3 degrees against a fixed gate, and the fixed gate is not worse than the
-replica by more than 1.9 degrees (ff_hot_low) at any CI corner.
+The replica holds Rz within -4 % and +4 % of its tt value, where the fixed gate lets it move from
+-12 % to +48 %. Note that Rz does not follow 1/gm6, which moves by -19 % to +24 % because M6 runs
+in weak inversion. The replica moves the phase margin by at most 4.9 degrees against a fixed gate
+(ss_cold, where the fixed gate's higher Rz helps), and the fixed gate is worse than the replica by
+1.9 degrees at ff_hot_low. These figures are from the schematic on commit 5ed5255. Commit 7839560,
+with the smaller mirror and second stage and 2.05 pF of Cc, had 67.9 to 77.0 degrees.
 
 Bias core
 ---------
@@ -284,6 +373,102 @@ of the K units follow the supply while xm4 and xm1 are diodes. Over the CI corne
 ranges from 6.9 uA (ss_cold) to 15.5 uA (ff_hot). The mirror keeps L = 1. A longer mirror would
 lower the sensitivity, but supply current (95.7 uA at tt against 160 uA), phase margin and
 settling leave room at every corner, so it was not needed.
+
+Start-up detector
+~~~~~~~~~~~~~~~~~
+
+The start-up branch is a pull-up of four 0.42/16 pfet_01v8 in series with their gates at vss,
+which lifts the kick node, a detector xst2 (nfet_01v8_lvt, gate on vbn) that pulls kick low once
+the core conducts, and xst3, which feeds vbp into vbn while kick is high. The pull-up is
+strongest cold at the high supply, so the detector is sized there. xst2 is 1.5/1.5, inside one
+bin (W 1 to 3 um, L 1 to 2 um). Scratch operating points of the schematic core, with kick held at
+0.2 V for the pull-up's current and a copy of xst2 on the live vbn for its own:
+
+.. list-table:: -40 C, 1.98 V
+   :header-rows: 1
+
+   * - Process
+     - Pull-up (nA)
+     - xst2 (nA)
+     - Ratio
+     - kick (mV)
+     - kick with the old 0.42/4 (mV)
+   * - tt
+     - 267.7
+     - 1758
+     - 6.57
+     - 8.8
+     - 1330
+   * - ss
+     - 244.0
+     - 1614
+     - 6.62
+     - 8.6
+     - 1416
+   * - ff
+     - 295.7
+     - 1906
+     - 6.45
+     - 9.1
+     - 1196
+   * - sf
+     - 241.5
+     - 1770
+     - 7.33
+     - 7.9
+     - 738
+   * - fs
+     - 295.2
+     - 1738
+     - 5.89
+     - 9.8
+     - 1437
+
+With the old 0.42/4 detector (on the 4 um bin edge) the ratio was 0.75 to 0.94, kick sat at 0.74
+to 1.44 V, and xst3 fed up to 166 nA into vbn, which raised the core current by up to 20 % on the
+extracted core at ss, -40 C, 1.98 V. A sweep of xst2's width put the ratio of three at a kick of
+17 to 23 mV, so the ``startup_kick`` row bounds kick at 20 mV at -40 C, 1.98 V on every CI corner
+(``benches/branch.sp``, an operating point of the core loaded by the buffer). The detector still
+lets a dead core start: at a dead vbn it leaks 26 pA at ff, 85 C, 1.98 V and 24 pA at 1.62 V,
+against 260 nA and 125 nA from the pull-up, and kick rises to the supply.
+
+Above 1.62 V the ramp's startup figure is mostly the rest of the ramp (1.848 us at ff_hot is 10 us
+less 8.18 us, plus 30 ns). ``benches/dead_start.sp`` therefore starts the core from a dead state
+(``.ic`` on vbp and vbn) with the supply already at its full value and times the same absolute
+targets as the ramp bench. It prints the run's length when a target is never met, when the live
+operating point has no current or when the core was not held dead (more than 1 uA at release).
+With the branch removed it gives 20 us, the run's length, at tt and ss_cold, while at 85 C the
+core without its branch starts on leakage within 2.1 to 4.3 us.
+
+.. list-table:: Extracted core on commit 5ed5255 (``signoff sim signoff/dac8.toml startup branch dead_start``; the crossings from ``benches/crossings.toml``)
+   :header-rows: 1
+
+   * - Corner
+     - Ramp start-up (us)
+     - kick at -40 C, 1.98 V (mV)
+     - Dead start (us)
+   * - tt
+     - 1.05
+     - 8.81
+     - 0.343
+   * - ss_cold
+     - 0.07
+     - 9.67
+     - 0.445
+   * - ff_hot
+     - 1.844
+     - 7.95
+     - 0.266
+   * - ff_hot_low
+     - 0.014
+     - 7.95
+     - 0.317
+   * - fs_hot_low
+     - 0.014
+     - 8.53
+     - 0.323
+
+The cold, high-supply crossings are in the crossings table below.
 
 Linearity
 ---------
