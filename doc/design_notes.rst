@@ -518,13 +518,15 @@ about 0.05 % of a 2R leg.
 Crossings
 ---------
 
-``make crossings`` runs the linearity, offset, loop, startup and settle benches once at the
-crossings of the specification's ranges, from ``benches/crossings.toml``, whose corners stay out of
-the configurations that CI runs. Resistors and capacitors are nominal unless stated. Every figure
-is met. Offset is the systematic input-referred offset without mismatch, and the other figures are
-the worst over both gains and the bench's codes.
+``make crossings`` runs the linearity, offset, loop, startup, branch, dead-start and settle benches
+once at the crossings of the specification's ranges, from ``benches/crossings.toml``, whose corners
+stay out of the configurations that CI runs. The cold crossings at the high supply are there for
+the start-up detector, whose pull-up is strongest there. Resistors and capacitors are nominal
+unless stated. Every figure is met. Offset is the systematic input-referred offset without
+mismatch, the kick is the branch bench's at the crossing's own temperature and supply, and the
+other figures are the worst over both gains and the bench's codes.
 
-.. list-table::
+.. list-table:: Extracted core, commit 5ed5255
    :header-rows: 1
 
    * - Crossing
@@ -533,66 +535,122 @@ the worst over both gains and the bench's codes.
      - Offset (mV)
      - Phase margin (deg)
      - Start-up (us)
+     - kick (mV)
+     - Dead start (us)
      - Settling (us)
    * - ss, 85 C, 1.62 V
      - 0.093
-     - 0.188
-     - -0.63
-     - 73.0
-     - 0.03
-     - 0.333
+     - 0.156
+     - -0.47
+     - 67.0
+     - 0.05
+     - 3.7
+     - 0.38
+     - 0.390
    * - sf, -40 C, 1.62 V
      - 0.099
-     - 0.124
-     - -0.39
-     - 74.4
-     - 0.03
-     - 0.367
+     - 0.120
+     - -0.16
+     - 70.5
+     - 0.05
+     - 3.3
+     - 0.39
+     - 0.424
    * - sf, 85 C, 1.62 V
-     - 0.093
-     - 0.183
-     - -0.64
-     - 74.0
-     - 0.03
-     - 0.340
+     - 0.092
+     - 0.152
+     - -0.60
+     - 68.7
+     - 0.05
+     - 3.5
+     - 0.32
+     - 0.397
    * - fs, -40 C, 1.62 V
      - 0.099
-     - 0.119
-     - -0.47
-     - 72.6
+     - 0.129
+     - -0.08
+     - 67.6
      - 0.03
-     - 0.340
+     - 4.5
+     - 0.40
+     - 0.404
    * - ff, 85 C, 1.62 V, R and C high
      - 0.081
-     - 0.221
-     - -0.72
-     - 77.2
+     - 0.164
+     - -0.65
+     - 72.4
      - 0.05
-     - 0.404
+     - 4.8
+     - 0.29
+     - 0.464
    * - ss, -40 C, 1.62 V, R and C low
      - 0.117
-     - 0.145
-     - -0.40
-     - 68.9
+     - 0.141
+     - -0.06
+     - 64.0
      - 0.01
-     - 0.283
+     - 3.3
+     - 0.42
+     - 0.340
    * - tt, 1.62 V
      - 0.096
-     - 0.142
-     - -0.55
-     - 73.7
-     - 0.03
-     - 0.336
+     - 0.133
+     - -0.35
+     - 68.8
+     - 0.05
+     - 3.9
+     - 0.37
+     - 0.395
    * - tt, 1.98 V
      - 0.096
-     - 0.136
-     - -0.55
-     - 74.6
-     - 1.86
-     - 0.303
+     - 0.123
+     - -0.34
+     - 69.4
+     - 1.87
+     - 8.1
+     - 0.33
+     - 0.355
+   * - tt, -40 C, 1.98 V
+     - 0.099
+     - 0.111
+     - -0.13
+     - 69.2
+     - 1.87
+     - 8.8
+     - 0.34
+     - 0.361
+   * - ss, -40 C, 1.98 V
+     - 0.100
+     - 0.111
+     - -0.06
+     - 68.3
+     - 1.87
+     - 8.6
+     - 0.36
+     - 0.368
+   * - sf, -40 C, 1.98 V
+     - 0.099
+     - 0.111
+     - -0.17
+     - 70.6
+     - 1.87
+     - 7.9
+     - 0.28
+     - 0.366
+   * - fs, -40 C, 1.98 V
+     - 0.099
+     - 0.115
+     - -0.08
+     - 68.0
+     - 1.87
+     - 9.8
+     - 0.33
+     - 0.356
 
-The run took 3 min 47 s on 8 cores. The first cut, run the same way at fs, 85 C, 1.62 V before
-that corner was locked, missed INL (2.51 LSB in gain 2), as the design review records.
+The run took 11 min 53 s on 8 cores, shared with other work. On commit 7839560, before the
+detector was resized, the cold crossings at the high supply were not run, and the first cut, run
+the same way at fs, 85 C, 1.62 V before that corner was locked, missed INL (2.51 LSB in gain 2),
+as the design review records.
 
 Drawn core
 ----------
@@ -625,7 +683,8 @@ and whose DRC (KLayout's deck and Magic's full rules) and LVS must pass.
      - 90
 
 Rows on the schematic against the extracted core, from ``signoff sim signoff/dac8.toml settle loop
-startup supply offset`` with and without ``--schematic`` (offset with 50 mismatch samples):
+startup supply offset`` with and without ``--schematic`` on commit 5ed5255 (offset with 50
+mismatch samples):
 
 .. list-table::
    :header-rows: 1
@@ -637,39 +696,43 @@ startup supply offset`` with and without ``--schematic`` (offset with 50 mismatc
      - Offset sigma (mV)
      - Supply current (uA)
    * - tt
-     - 0.291, 0.318
-     - 74.1, 74.2
-     - 1.03, 1.03
-     - 1.34, 1.59
-     - 96.7, 95.7
+     - 0.343, 0.373
+     - 68.2, 69.2
+     - 1.05, 1.05
+     - 1.45, 1.40
+     - 95.7, 95.7
    * - ss_cold
-     - 0.361, 0.368
-     - 77.0, 76.4
-     - 0.05, 0.05
-     - 1.31, 1.54
+     - 0.445, 0.449
+     - 71.3, 71.8
+     - 0.05, 0.07
+     - 1.43, 1.39
      -
    * - ff_hot
-     - 0.249, 0.265
-     - 70.1, 70.4
-     - 1.85, 1.85
-     - 1.36, 1.62
+     - 0.282, 0.302
+     - 64.1, 65.6
+     - 1.85, 1.84
+     - 1.46, 1.41
      -
    * - ff_hot_low
-     - 0.265, 0.283
-     - 69.4, 69.7
+     - 0.301, 0.322
+     - 63.6, 65.0
      - 0.01, 0.01
-     - 1.37, 1.63
+     - 1.46, 1.42
      -
    * - fs_hot_low
-     - 0.277, 0.297
-     - 67.9, 69.0
+     - 0.310, 0.331
+     - 61.6, 63.7
      - 0.00, 0.01
-     - 1.38, 1.66
+     - 1.48, 1.42
      -
 
-Each pair of figures is schematic, then extracted. Settling is 2 to 9 % slower after extraction.
-The offset sigma is 17 to 20 % higher from the extracted netlist, where every finger of the pair
-and mirror takes its own mismatch draw. It stays below the 2 mV limit at every corner.
+Each pair of figures is schematic, then extracted. Settling is 1 to 9 % slower after extraction,
+and the phase margin 0.5 to 2.1 degrees higher. The schematic now holds one instance a drawn
+finger, so both netlists draw mismatch finger by finger and the offset sigma is within 4 % of
+each other, where the old schematic (one device each) read 17 to 20 % lower than its extraction.
+A second mismatch draw (``--seed 7``) of the extracted core gives 1.35 mV at tt and 1.37 mV at
+fs_hot_low, against 1.40 and 1.42 mV on the draw that CI uses and the 1.6 mV design target. The
+old core gave 1.78 and 1.86 mV on that draw.
 
 Whole-circuit bench CPU time
 ----------------------------
@@ -786,8 +849,9 @@ each edge's settling time to 2.3 mV of the value at the end of its 3 us window, 
 about 45 s a corner, most of it in the 39 short model runs of the kick grid.
 
 The figures below are from ``signoff sim signoff/dac8.toml model`` at the five CI corners on
-commit a08160a, and the CI run of commit d191645 gave the same. Kicks are the input node's excursion past its final value at the end of each edge
-of the step through the ladder's resistance, where the grid sets the model's within 6 %.
+commit 5ed5255, with the resized buffer. Kicks are the input node's excursion past its final
+value at the end of each edge of the step through the ladder's resistance, where the grid sets the
+model's within 8 %.
 
 .. list-table::
    :header-rows: 1
@@ -799,32 +863,41 @@ of the step through the ladder's resistance, where the grid sets the model's wit
      - settle_error_pct
      - Kicks, transistors (mV)
    * - tt
-     - 0.318 / 0.316
-     - 0.282 / 0.308
-     - 9.6
-     - 12.6 and 7.7
+     - 0.373 / 0.369
+     - 0.320 / 0.362
+     - 13.3
+     - 11.2 and 8.1
    * - ss_cold
-     - 0.354 / 0.403
-     - 0.369 / 0.321
-     - 13.9
-     - 5.1 and 3.3
+     - 0.448 / 0.421
+     - 0.445 / 0.463
+     - 6.1
+     - 4.3 and 3.1
    * - ff_hot
-     - 0.236 / 0.238
-     - 0.264 / 0.250
-     - 5.2
-     - 22.9 and 13.2
+     - 0.275 / 0.275
+     - 0.300 / 0.280
+     - 6.8
+     - 21.7 and 15.0
    * - ff_hot_low
-     - 0.255 / 0.251
-     - 0.281 / 0.262
-     - 7.0
-     - 22.2 and 12.9
+     - 0.299 / 0.292
+     - 0.321 / 0.294
+     - 8.2
+     - 20.4 and 14.1
    * - fs_hot_low
-     - 0.251 / 0.248
-     - 0.295 / 0.258
-     - 12.7
-     - 24.5 and 13.0
+     - 0.293 / 0.287
+     - 0.329 / 0.289
+     - 12.1
+     - 22.5 and 15.1
 
-The margin to 15 % is small at ss_cold and fs_hot_low. The settling time to a band of 0.2 % of
+Commit a08160a, with the mirror at 80/1, M6 at 720/1 and 2.05 pF of Cc, gave 9.6, 13.9, 5.2, 7.0
+and 12.7 % at the same corners. The model bench run with ``--schematic`` on commit 5ed5255 gave
+39.3 % at tt, 23.3 % at ss_cold and 19.2 % at fs_hot_low, and the same bench on the old buffer
+written as fingers gave 38.7 % at tt. On the schematic the transistors' falling edge settles in
+0.21 to 0.25 us at tt, because it lacks the extracted wiring capacitance, while the model, fitted
+to that schematic, undershoots by about 14 mV at the end of the fall. The row judges the extracted
+core, where it is met, but the model's damping at the bottom of the range after a falling edge
+is a known weakness.
+
+The margin to 15 % is small at tt and fs_hot_low. The settling time to a band of 0.2 % of
 the step is set by the last 10 to 30 mV of each edge, so it moves by several percent for small
 changes in the overshoot at the end of slewing. The way there is in the failures below.
 
@@ -887,7 +960,8 @@ Code 16 in gain 1 high at ff_hot_low
    11 mV high at ff_hot_low (scratch run of the buffer alone). Cause: M6 ran in its linear
    region at the 37.5 mV output and pushed the pair out of saturation. Fix in the first cut: M6
    360/1, M7 80/1 and the replica's M11 33/1, a lower current density, after which the error was
-   +0.08 mV. M6 is now 720/1 and M11 66/1, for the fs corner.
+   +0.08 mV. M6 went to 720/1 and M11 to 66/1 for the fs corner, and then to 1440/0.75 and
+   132/0.75 for the bottom's margin across mismatch.
 
 Phase margin low with the textbook nulling resistor
    Rz = (1 + CL/Cc) / gm6, about 2.1 kohm (Mz 6/1), gave 58 degrees in gain 1 at tt (scratch
@@ -908,7 +982,8 @@ Start-up pull-up lifted vbn with the supply ramp
 
 Start-up detector too strong
    A detector of 4/2 drew enough subthreshold current at a dead vbn to hold the kick node low,
-   so the branch did not fire (scratch runs of the bias core). Fix: 0.42/4.
+   so the branch did not fire (scratch runs of the bias core). Fix: 0.42/4, which later proved
+   too weak cold at the high supply (below).
 
 Long pfet outside the kit's models
    A pfet of 0.42/20 in the start-up pull-up has no valid model bin at ss, seen in a scratch run
@@ -934,12 +1009,38 @@ Pair out of saturation at fs, 85 C
    At fs, 85 C, 1.62 V with resistors and capacitors low the first cut gave INL 2.51 LSB in gain 2
    and 2.00 LSB in gain 1. Cause: slow NMOS raise the mirror's and the second stage's gate
    voltages while fast PMOS lower the pair's Vsg, so the pair left saturation below about code 60
-   and its offset changed with the code. Fix: mirror 80/1 and M6 720/1, as in the first section.
+   and its offset changed with the code. Fix: mirror 80/1 and M6 720/1, later 192/1.25 and
+   1440/0.75, as in the first section.
 
 Mirror alone made gain 1 worse
    With only the mirror at 80/1, gain 1 at fs_hot_low went from 2.00 to 2.78 LSB. Cause: d2 fell
    below v1, so the output-side pair device was the one out of saturation. Fix: M6 at 720/1 as
    well, which lowered v1 to d2.
+
+INL over 1 LSB across mismatch at fs_hot_low
+   With the mirror at 80/1 and M6 at 720/1, the linearity deck at fs_hot_low in gain 1 on the
+   extracted core gave INL from 0.60 to 1.25 LSB over mismatch seeds 1 to 20, five samples over
+   1 LSB, while the nominal run gave 0.80 LSB. Cause: the pair had 17 mV less than its vdsat at
+   code 16, so its balance moved with each draw. Fix: the NMOS gates lowered by 40 mV (first
+   section) and the ``inl_mismatch`` row.
+
+Offset with a short mirror
+   With the mirror at 144/0.75, M6 at 1296/0.75 and the schematic as one instance a finger,
+   the offset sigma was 1.71 to 1.79 mV over the five CI corners, above the 1.6 mV design
+   target. Cause: the mirror's threshold mismatch over its 108 um2 dominates the offset. Fix:
+   mirror fingers 6/1.25, 240 um2 a side.
+
+Phase margin lost to the mirror and second-stage gates
+   Mirror 180/0.75 and M6 1620/0.75 gave 55.4 degrees, and the mirror at 288/1.5 gave 55.3
+   degrees (schematic loop bench at fs_hot_low), against 68.2 before. Cause: the mirror pole and
+   the larger v1 node. Fix: the mirror at 192/1.25, M6 at 1440/0.75 and Cc 2.5 pF, 61.6 degrees
+   on the schematic and 63.7 extracted.
+
+Start-up branch left on cold at the high supply
+   At -40 C, 1.98 V the kick node sat at 0.74 to 1.44 V with the core running, and xst3 fed up to
+   166 nA into vbn (scratch operating points, and the extracted core at ss, -40 C, 1.98 V drew
+   19.8 % more). Cause: xst2 at 0.42/4 sank only 0.75 to 0.94 times the pull-up's current there.
+   Fix: xst2 1.5/1.5, and the ``startup_kick`` row.
 
 Neighbours listed in an analog configuration
    The first analog configurations listed the bias core, gain network or buffer as cells without

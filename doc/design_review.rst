@@ -188,6 +188,63 @@ the crossings of the specification's ranges with the linearity, loop, offset and
        margin and supply figures leave room.
      - ``startup`` bench operating points at the CI corners and crossings
 
+Review of the signed-off design
+-------------------------------
+
+The design that first gave SIGNOFF PASS on every configuration (commit 81f78ac) was read again
+with its own decks re-run under mismatch, at other seeds and cold at the high supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - INL was judged at nominal only. At fs_hot_low in gain 1 on the extracted core, 20
+       mismatch samples gave INL from 0.60 to 1.25 LSB, five over 1 LSB. The bottom codes hang
+       on v1 being level with d2 while M6 is in its linear region, and the DC loop gain at code
+       16 was 13 dB there.
+     - serious
+     - The NMOS gate level is lowered (SR2), and INL across mismatch is a row of its own.
+     - ``inl_mismatch`` row (20 samples at fs_hot_low, both gains), ``make inl-mismatch`` (100
+       samples, design notes)
+   * - SR2
+     - The headroom budget moved margin only through the pair, although max(v1, d2) enters the
+       bottom end alone.
+     - serious
+     - Mirror 192/1.25, M6 1440/0.75 and M11 132/0.75 in 6 um fingers, which lowers v1 and d2
+       at code 16 at fs_hot_low from 451 to 411 mV, and Cc 2.5 pF for the phase margin that
+       the larger gates cost.
+     - ``inl`` rows at fs_hot_low, ``make headroom``, the budget in the design notes
+   * - SR3
+     - The drawn fingers fell in other model bins than the schematic's single devices, most
+       devices sat on bin edges, and nf is binned by total width. Extraction moved INL by 0.06
+       LSB and offset sigma by 17 to 20 %, and a second mismatch draw gave 1.86 mV.
+     - moderate
+     - The schematic is typed out as one instance a drawn finger, and the mirror, M6 and M11
+       lengths sit inside one bin. The pair and the PMOS on vbp keep theirs, with the reason in
+       the design notes.
+     - ``tests/test_buffer_ota.py``, the schematic-against-extracted table, offset on two draws
+   * - SR4
+     - At -40 C, 1.98 V the start-up detector sank less than the pull-up, so kick stayed high and
+       xst3 fed up to 166 nA into vbn. No corner was cold at the high supply, and the ramp's
+       figure cannot see a branch left on.
+     - moderate
+     - Detector 1.5/1.5, 5.9 to 7.3 times the pull-up there. A start from a dead core at full
+       supply beside the ramp.
+     - ``startup_kick`` and ``dead_start`` rows, the fault ``no_startup_branch_dead_start``,
+       cold high-supply crossings in ``make crossings``
+   * - SR5
+     - The linearity deck took about 54 s a run and 5,900 of CI's 9,100 CPU seconds, and the
+       INL row adds 40 runs.
+     - moderate
+     - LINEARITY_FIX
+     - CI's time in the README and the design notes
+
 Findings covered by the model, the register checks and the flow
 ---------------------------------------------------------------
 
