@@ -46,6 +46,13 @@ cload out 0 2p
 * default reltol leaves up to 0.04 LSB of error in the figures
 .options reltol=1e-5
 
+* sweep continuation
+* under hspice compatibility ngspice solves every dc sweep point from scratch, with gmin
+* stepping at most of them. an event-driven instance anywhere in the circuit puts the sweep on
+* the mixed-signal path, which starts each point from the last one. this pull-down drives nothing
+aidle idle idle_pull
+.model idle_pull d_pulldown
+
 .control
 dc vcode 16 239.5 0.5
 set sweep_plot = $curplot
