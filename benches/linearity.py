@@ -1,4 +1,4 @@
-"""DNL, endpoint INL and monotonicity of the DC code sweep written by benches/linearity.sp."""
+"""DNL, endpoint INL and monotonicity of the settled outputs written by benches/linearity.sp."""
 
 import math
 import os

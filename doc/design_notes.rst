@@ -515,6 +515,118 @@ the source at 1 mohm had its largest DNL step at 0.038 LSB. The switches, in a s
 point at ss_cold with 4 uA through each, are 72.6 ohm (to the reference) and 74.3 ohm (to ground),
 about 0.05 % of a 2R leg.
 
+Linearity bench CPU time
+------------------------
+
+The linearity bench steps the code in a transient. Each bit is a pulse source, shaped as the bit
+of a counter that starts at code 16, and reaches its switch through a kit buf_2 as before. A code
+is held for 1 ms behind a 100 ns edge and sampled 0.5 ms after the edge, about 500 times the
+settling time that the specification allows. The steps grow to 250 us, so every node is at its
+operating point when it is sampled. The truncation error check is turned off (trtol 1e6), because
+only the settled samples are read, and the deck sets gear integration itself, because trapezoidal
+integration rings at steps this long. A code then costs about 22 time steps.
+
+At commit 81f78ac the bench was a DC sweep in half codes. Under the HSPICE compatibility that
+signoff's ngspice start-up file selects, ngspice solves every point of a DC sweep from scratch and
+not from the previous point. At tt in gain 1, 304 of the 448 points needed dynamic gmin stepping,
+and raising itl2 to 1000 left that count unchanged. An idle event-driven instance in the deck puts
+the sweep on ngspice's mixed-signal path, which does start from the previous point. That deck took
+14 s at tt in gain 1, but 53 s at ss_cold and 75 s at ff_hot, because Newton from the previous
+code failed at about 40 % of the points at ss_cold. It was not kept.
+
+Both decks were run with the extracted buffer and bias core of commit 81f78ac, and with the same
+models, corners and mismatch draws. The runs of the new deck are ``signoff sim signoff/dac8.toml linearity`` with
+``--corner tt``, ``--corner ss_cold,ff_hot,ff_hot_low`` (both with ``--samples 0``),
+``--corner fs_hot_low --samples 20`` and ``--corner ss_cold --samples 20 --at gain=1``. The old
+deck ran through ``signoff sim`` at tt and at ss_cold in gain 1 with its 20 samples, the latter
+from a scratch copy of the configuration that names the deck of commit 81f78ac. At the other
+corners and samples it ran in scratch: each run folder's deck, with the deck body of commit
+81f78ac, by hand under the run's ngspice start-up file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL gain 1, gain 2, DC sweep (LSB)
+     - DNL gain 1, gain 2, transient (LSB)
+     - INL gain 1, gain 2, DC sweep (LSB)
+     - INL gain 1, gain 2, transient (LSB)
+   * - tt
+     - 0.09554, 0.09610
+     - 0.09554, 0.09610
+     - 0.13562, 0.09150
+     - 0.13562, 0.09150
+   * - ss_cold
+     - 0.08716, 0.08754
+     - 0.08716, 0.08754
+     - 0.11351, 0.08850
+     - 0.11351, 0.08850
+   * - ff_hot
+     - 0.10717, 0.10823
+     - 0.10717, 0.10823
+     - 0.24201, 0.10201
+     - 0.24201, 0.10201
+   * - ff_hot_low
+     - 0.10681, 0.10824
+     - 0.10681, 0.10824
+     - 0.27219, 0.10450
+     - 0.27219, 0.10450
+   * - fs_hot_low
+     - 0.17024, 0.11299
+     - 0.17024, 0.11299
+     - 0.79961, 0.66719
+     - 0.79961, 0.66719
+
+Over the 20 mismatch samples of the inl_mismatch row (fs_hot_low, both gains) and 20 samples at
+ss_cold in gain 1 (the first draws of dnl_yield), compared sample by sample, the largest
+difference between the decks was 2.1e-8 LSB in DNL, 5.7e-9 LSB in INL and 8.6e-8 LSB in the output
+at any code. Without mismatch it was 2.1e-8, 1.5e-8 and 2.8e-8 LSB. In gain 1 at fs_hot_low both
+decks give INL from 0.598 to 1.245 LSB over the samples.
+
+The time of a run is the user CPU time of its deck run alone by hand (``ngspice -b`` under the
+run's start-up file), two runs at a time on a machine shared with other simulations (load average
+8 to 10 on 8 cores). The transient runs are 3 to 5 times faster in gain 1 and 1.5 to 3 times in
+gain 2, where the DC sweep needed fewer gmin steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC sweep, gain 1, gain 2 (s)
+     - Transient, gain 1, gain 2 (s)
+   * - tt
+     - 71.0, 37.1
+     - 20.1, 19.8
+   * - ss_cold
+     - 68.0, 54.6
+     - 18.5, 18.6
+   * - ff_hot
+     - 92.5, 34.9
+     - 22.8, 22.5
+   * - ff_hot_low
+     - 52.0, 32.3
+     - 16.4, 16.5
+   * - fs_hot_low
+     - 77.2, 28.4
+     - 15.4, 15.7
+   * - fs_hot_low samples (median)
+     - 75.9, 29.5
+     - 15.3, 15.2
+
+The median over fs_hot_low samples is of 19 and 20 old runs and of 3 new runs in each gain. The
+whole ss_cold command with 20 samples in gain 1 took 1906 s of user CPU time with the DC sweep and
+404 s with the transient. At the times above, the 150 linearity runs of a CI run (100 dnl_yield
+samples, 40 inl_mismatch samples and 10 corner runs) come to about 2,700 CPU seconds, against
+about 7,300 for the DC sweep's 110 runs.
+
+Not run with either deck: mismatch samples at tt, ff_hot and ff_hot_low, ss_cold samples in gain
+2, dnl_yield's samples 21 to 100, a second seed, the schematic netlists, ``make crossings`` and
+CI.
+
+On the resized buffer of commit 5ed5255, the transient gives the DC sweep's DNL and INL at
+fs_hot_low to five decimals (0.10731 and 0.40647 LSB in gain 1, 0.10977 and 0.20452 LSB in gain 2),
+and four such runs at once took 33 s of wall time.
+
 Crossings
 ---------
 

@@ -242,9 +242,9 @@ with its own decks re-run under mismatch, at other seeds and cold at the high su
      - The linearity deck took about 54 s a run and 5,900 of CI's 9,100 CPU seconds, and the
        INL row adds 40 runs.
      - moderate
-     - The deck holds an idle XSPICE pull-down, which puts its DC sweep on the mixed-signal path,
-       so each code starts from the last one's solution. About 10 s a run, the figures within
-       0.0003 LSB of the old deck's.
+     - The deck steps the code in a transient, 1 ms a code, so each code starts from the last
+       one's solution. 15 to 23 s a run against 28 to 93 s, the figures within 1e-7 LSB of the
+       DC sweep's.
      - CI's time in the README and the design notes
 
 Findings covered by the model, the register checks and the flow
