@@ -10,7 +10,7 @@ zero-nulling resistor is a triode NMOS whose gate is set by a replica branch on 
 bias, so that the nulling zero follows process and supply. The buffer and its bias core are drawn
 and are characterised from their extracted layout.
 
-Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit d191645 on 2026-12-25
+Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 4793e43 on 2026-12-25
 (``signoff run signoff/dac8.toml``, its ``spec/values.csv`` and run folders), unless a table says
 otherwise. Each figure is marked with its source:
 
@@ -160,110 +160,125 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - gain 1
      - 0.087
      - 0.096
-     - 0.170
+     - 0.107
      - LSB
      - extracted
    * - DNL
      - gain 2
-     - 0.088
+     - 0.087
      - 0.096
-     - 0.113
+     - 0.110
      - LSB
      - extracted
    * - INL, endpoint
      - gain 1
-     - 0.114
-     - 0.136
-     - 0.800
+     - 0.111
+     - 0.126
+     - 0.406
      - LSB
      - extracted
    * - INL, endpoint
      - gain 2
-     - 0.089
-     - 0.092
-     - 0.667
+     - 0.091
+     - 0.095
+     - 0.205
+     - LSB
+     - extracted
+   * - INL, endpoint, across mismatch
+     - 20 mismatch samples at fs_hot_low, both gains, worst
+     - 
+     - 
+     - 0.509
      - LSB
      - extracted
    * - monotonic with DNL within 0.5 LSB
      - 100 mismatch samples, ss_cold, gain 1
      - 1.00
-     -
-     -
+     - 
+     - 
      - share
      - extracted
    * - input-referred offset, sigma
      - 50 mismatch samples at each corner, untrimmed
-     - 1.54
-     - 1.59
-     - 1.66
+     - 1.39
+     - 1.40
+     - 1.42
      - mV
      - extracted
    * - settling to 2.3 mV
      - step 16 to 239 and back, gain 2, worse edge
-     - 0.265
-     - 0.318
-     - 0.368
+     - 0.302
+     - 0.373
+     - 0.449
      - us
      - extracted
    * - phase margin
      - codes 16, 128 and 239, both gains, worst
-     - 69.0
-     - 74.2
-     -
+     - 63.7
+     - 69.2
+     - 
      - deg
      - extracted
    * - loop crossover
      - code 128, gain 1
-     - 6.83
-     - 9.19
-     - 11.8
+     - 5.18
+     - 6.93
+     - 8.85
      - MHz
      - extracted
    * - loop crossover
      - code 128, gain 2
-     - 3.22
-     - 4.29
-     - 5.45
+     - 2.55
+     - 3.41
+     - 4.37
      - MHz
      - extracted
    * - start-up
      - after the supply reaches 1.62 V on a 10 us ramp from 0 V, code 128
      - 0.01
-     - 1.03
-     - 1.85
+     - 1.05
+     - 1.84
+     - us
+     - extracted
+   * - start-up from a dead core
+     - supply at its full value, core released from vbp at vdd and vbn at 0 V, code 128
+     - 0.266
+     - 0.343
+     - 0.445
      - us
      - extracted
    * - supply current
      - without the reference current, worse of code 239 in gain 2 and code 16 in gain 1
-     -
+     - 
      - 95.7
-     -
+     - 
      - uA
      - extracted
    * - INL through the register
      - eight loaded codes from 16 to 239, both gains
-     - 0.019
-     - 0.083
-     - 0.731
+     - 0.034
+     - 0.063
+     - 0.347
      - LSB
      - extracted
    * - step error through the register
      - against 2.344 mV and 4.688 mV
-     - 0.171
-     - 0.298
-     - 0.302
+     - 0.274
+     - 0.293
+     - 0.310
      - %
      - extracted
    * - model settling against the transistors
      - the settling step above, worse edge
-     - 5.2
-     - 9.6
-     - 13.9
+     - 6.1
+     - 13.3
+     - 13.3
      - %
      - model and extracted
 
 The settling minimum is the smallest worse edge over the corners (ff_hot). The single fastest
-edge is the rising one at ff_hot, 0.235 us. Supply current
+edge is at ff_hot, 0.275 us. The start-up branch's kick node, with the core running at -40 C and
+1.98 V, where its pull-up is strongest, sits at 7.9 to 9.7 mV over the five processes (extracted). Supply current
 is given at tt only, as the specification states it. The supply current at ff_hot, where no limit
 applies, was not part of the run.
 
@@ -288,7 +303,7 @@ Register timing and area
      - 0
    * - buffer_ota area
      - drawn
-     - 6026 um2
+     - 8537 um2
    * - bias_core area
      - drawn
      - 1121 um2
@@ -311,14 +326,14 @@ part of the model. The parameters default to the typical converter without its o
 and ``make model-sweep`` runs all 256 codes in both gains at every corner from them. The model is
 continuous in time. It follows the transistors' settling within the specification's 15 % at every
 corner. Its static accuracy is weakest at the bottom of the range in gain 1 at fs_hot_low, where
-its endpoint INL is 2.32 LSB against the transistors' 0.80 LSB, so the linearity figures
+its endpoint INL is 1.30 LSB against the transistors' 0.41 LSB, so the linearity figures
 above come from the transistors.
 
 Typical characteristics
 -----------------------
 
-The curves come from ``make datasheet``, which reads the sign-off run of commit d191645 (copied
-into ``build/ci/d191645``) and runs the model sweep from its parameters.
+The curves come from ``make datasheet``, which reads the sign-off run of commit 4793e43 (copied
+into ``build/ci/4793e43``) and runs the model sweep from its parameters.
 
 .. figure:: plots/transfer_curve.png
 

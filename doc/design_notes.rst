@@ -350,7 +350,8 @@ Bias core
 ---------
 
 The bias core is a beta multiplier with K = 4 and a 16.7 kohm res_high_po resistor. Its supply
-current (both branches and the start-up pull-up, startup bench operating points) is:
+current (both branches and the start-up pull-up, startup bench operating points on commit
+7839560) is:
 
 .. list-table::
    :header-rows: 1
@@ -473,8 +474,8 @@ The cold, high-supply crossings are in the crossings table below.
 Linearity
 ---------
 
-Runs: ``signoff sim signoff/dac8.toml linearity top --samples 0`` at the five CI corners, with the
-extracted core.
+Figures from the CI run of commit 4793e43 (linearity and top benches at the five CI corners,
+extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -485,28 +486,35 @@ extracted core.
      - Whole-circuit INL (LSB)
    * - tt
      - 0.096, 0.096
-     - 0.136, 0.092
-     - 0.083
+     - 0.126, 0.095
+     - 0.063
    * - ss_cold
-     - 0.087, 0.088
-     - 0.114, 0.089
-     - 0.043
+     - 0.087, 0.087
+     - 0.111, 0.091
+     - 0.034
    * - ff_hot
      - 0.107, 0.108
-     - 0.242, 0.102
-     - 0.166
+     - 0.174, 0.101
+     - 0.113
    * - ff_hot_low
      - 0.107, 0.108
-     - 0.272, 0.105
-     - 0.203
+     - 0.185, 0.099
+     - 0.128
    * - fs_hot_low
-     - 0.170, 0.113
-     - 0.800, 0.667
-     - 0.731
+     - 0.107, 0.110
+     - 0.406, 0.205
+     - 0.347
 
-fs_hot_low is the corner that binds, for the reasons in the first section. The same deck with the
-schematic buffer gave 0.74 and 0.76 LSB there. The extracted second stage is drawn in 6/1 fingers,
-whose current per um differs a little from one 720/1 device, which moves v1 against d2.
+fs_hot_low is the corner that binds, for the reasons in the first section. Commit 81f78ac, with
+the mirror at 80/1 and M6 at 720/1, gave INL 0.800 and 0.667 LSB there and 0.731 LSB through the
+register. The schematic, now one instance a drawn finger, gives the extracted figures at fs_hot_low
+to within 2 nV.
+
+Across mismatch the ``inl_mismatch`` row runs the linearity bench at fs_hot_low in both gains on
+20 fixed-seed samples, and every sample must hold the specification's 1 LSB. In the CI run of
+commit 4793e43 gain 1 gave 0.325 to 0.509 LSB (worst at sample 5) and gain 2 at most 0.292 LSB. The
+same 20 draws on commit 81f78ac gave 0.60 to 1.25 LSB in gain 1, five of them over 1 LSB.
+INL_MISMATCH_100
 
 Without mismatch the largest DNL steps at the other corners, about 0.09 to 0.11 LSB, fall where bit
 0 toggles under many set bits. They come mostly from the 100 ohm reference source, whose drop
@@ -849,7 +857,7 @@ old core gave 1.78 and 1.86 mV on that draw.
 Whole-circuit bench CPU time
 ----------------------------
 
-Each whole-circuit bench was run alone at each corner with
+On commit 7839560, each whole-circuit bench was run alone at each corner with
 ``/usr/bin/time signoff sim signoff/dac8.toml BENCH --corner CORNER``, eight runs at once on 8
 cores, with the extracted core and the typed-out register. The table gives user CPU seconds of the
 whole command (extraction, ngspice and the measurement script). Every one is under the 5 minutes a
@@ -897,6 +905,15 @@ empty HOME on 2026-12-25 gave SIGNOFF PASS on all three configurations, and ``ma
 model bench (about 45 s a corner), the logic bench (about 10 s) and the flow (about a minute), and
 88 s for its four planted faults. The same run on commit a123564 gave the same figures and
 verdicts in 1483 s.
+
+With the resized buffer, the start-up detector's rows and the transient linearity bench,
+``.ci/run`` on a clean clone of commit 4793e43 with an empty HOME on 2026-12-25 gave SIGNOFF PASS
+on all three configurations, and ``make test`` took 924 s on 8 cores: 699 s for the spec check on
+``signoff/dac8.toml``, which now runs 150 linearity runs (100 dnl_yield samples, 40 inl_mismatch
+samples and ten corner runs), and 202 s for its five planted faults. The extracted buffer now has
+361 devices against 210. A first CI attempt on commit 0fc5f7b, with the linearity deck that kept
+its DC sweep under an idle XSPICE instance, was stopped after about 13 minutes, because each
+dnl_yield sample at ss_cold took 1.5 minutes or more with that deck.
 
 Behavioural model
 -----------------

@@ -30,53 +30,58 @@ extracted layout.
 ## Results
 
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
-run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit d191645 on
-2026-12-25 (verdict SIGNOFF PASS, `make test` took 1451 s on 8 cores). "Extracted core" means
-that buffer_ota and bias_core were simulated from their drawn and extracted layout, with the
-ladder, switches, gain network and register from their schematics (the register typed out from
-Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs
-at the same corner. The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum. The
-same CI run on commit a123564 gave the same `spec/values.csv`, SIGNOFF PASS on all three
-configurations, and took 1483 s.
+run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 4793e43 on
+2026-12-25 with an empty HOME (verdict SIGNOFF PASS, `make test` took 924 s on 8 cores).
+"Extracted core" means that buffer_ota and bias_core were simulated from their drawn and extracted
+layout, with the ladder, switches, gain network and register from their schematics (the register
+typed out from Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from
+block runs at the same corner. The datasheet, `doc/datasheet.rst`, gives minimum, typical and
+maximum. Rows marked "own" are the project's, beside the specification's.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.170 LSB | fs_hot_low, gain 1 | extracted core | met |
-| inl | at most 1 LSB | 0.800 LSB | fs_hot_low, gain 1 | extracted core | met |
+| dnl | at most 0.5 LSB | 0.110 LSB | fs_hot_low, gain 2 | extracted core | met |
+| inl | at most 1 LSB | 0.406 LSB | fs_hot_low, gain 1 | extracted core | met |
+| inl_mismatch (own, 20 mismatch samples, both gains) | at most 1 LSB | 0.509 LSB | fs_hot_low, gain 1 | extracted core | met |
 | dnl_yield (100 mismatch samples, gain 1) | at least 0.95 | 1.00 | ss_cold | extracted core | met |
-| offset_sigma (50 mismatch samples) | at most 2 mV | 1.656 mV | fs_hot_low | extracted core | met |
-| settling, 16 to 239 and back, gain 2, 2 pF | at most 1 us | 0.368 us | ss_cold | extracted core | met |
-| settling_stretch | at most 0.5 us | 0.368 us | ss_cold | extracted core | met |
-| phase_margin, codes 16, 128, 239 | at least 55 deg | 69.0 deg | fs_hot_low, gain 2 | extracted core | met |
-| startup | at most 10 us | 1.85 us | ff_hot | extracted core | met |
+| offset_sigma (50 mismatch samples) | at most 2 mV | 1.424 mV | fs_hot_low | extracted core | met |
+| settling, 16 to 239 and back, gain 2, 2 pF | at most 1 us | 0.449 us | ss_cold | extracted core | met |
+| settling_stretch | at most 0.5 us | 0.449 us | ss_cold | extracted core | met |
+| phase_margin, codes 16, 128, 239 | at least 55 deg | 63.7 deg | fs_hot_low, gain 1 | extracted core | met |
+| startup | at most 10 us | 1.84 us | ff_hot | extracted core | met |
+| dead_start (own, core released from a dead state at full supply) | at most 10 us | 0.445 us | ss_cold | extracted core | met |
+| startup_kick (own, -40 C, 1.98 V, core running) | at most 20 mV | 9.67 mV | ss_cold process | extracted core | met |
 | supply_current | at most 160 uA | 95.7 uA | tt | extracted core | met |
-| model_settling | at most 15 % | 13.9 % | ss_cold | model against extracted core | met |
-| function_typical (whole circuit) | at most 1 LSB | 0.083 LSB | tt | extracted core | met |
-| function (whole circuit) | at most 1 LSB | 0.731 LSB | fs_hot_low | extracted core | met |
-| step_typical (whole circuit) | at most 5 % | 0.298 % | tt | extracted core | met |
-| step (whole circuit) | at most 5 % | 0.302 % | ff_hot | extracted core | met |
+| model_settling | at most 15 % | 13.3 % | tt | model against extracted core | met |
+| function_typical (whole circuit) | at most 1 LSB | 0.063 LSB | tt | extracted core | met |
+| function (whole circuit) | at most 1 LSB | 0.347 LSB | fs_hot_low | extracted core | met |
+| step_typical (whole circuit) | at most 5 % | 0.293 % | tt | extracted core | met |
+| step (whole circuit) | at most 5 % | 0.310 % | ff_hot | extracted core | met |
 | logic_bench | 0 | 0 failures | | register RTL and model | met |
 | logic_reset | 0 | 0 unknowns | | register RTL | met |
 | logic_setup_slack, 50 MHz, 5 % derate | at least 0 ns | 12.75 ns | slow Liberty | routed register | met |
 | logic_hold_slack | at least 0 ns | 0.242 ns | fast Liberty | routed register | met |
 | logic_routing | 0 | 0 | | routed register | met |
 
-The four planted faults were caught in the same run: the bias core without its start-up branch
-(startup, 20 us at ss_cold), the ladder's wire load typed in picofarads (model_settling, 89 to
-92 %), and the range bit left out of the reset (logic_reset 31, logic_bench 138).
+The five planted faults were caught in the same run: the bias core without its start-up branch
+(startup, 20 us at ss_cold, and dead_start, 20 us at tt and ss_cold), the ladder's wire load typed
+in picofarads (model_settling, 86 to 91 %), and the range bit left out of the reset (logic_reset
+31, logic_bench 138).
 
 The drawn cells pass their own configurations in the same CI run (SIGNOFF PASS, zero DRC errors in
-KLayout's deck and Magic's full rules, LVS matched):
+KLayout's deck and Magic's full rules, LVS matched). Their ports are pin shapes. The buffer's
+planted fault (Mz's gate strapped to vbp) was caught by LVS.
 
 | Configuration | Row | Limit | Figure | Area | Wiring |
 |---|---|---|---|---|---|
-| `signoff/buffer_ota.toml` | follower_phase_margin, 0.3 V in, gain 1, 2 pF | at least 55 deg | 69.1 deg at fs_hot_low | 6026 um2 | 708 fF |
+| `signoff/buffer_ota.toml` | follower_phase_margin, 0.3 V in, gain 1, 2 pF | at least 55 deg | 62.2 deg at fs_hot_low | 8537 um2 | 1018 fF |
 | `signoff/bias_core.toml` | core_startup, 10 us supply ramp | at most 10 us | 1.83 us at ff_hot | 1121 um2 | 90 fF |
 
-The input pair misses its design target of 50 mV over vdsat at code 16 at fs_hot_low (-17 mV),
-where INL is still met. That target stands in `signoff/pending`, which CI prints. The design notes
-give the crossings of the specification's ranges, which run outside CI (`make crossings`), the
-schematic against the extracted core, and the model's way to its agreement.
+The input pair misses its design target of 50 mV over vdsat at code 16 at fs_hot_low (+24 mV),
+where INL is met at nominal and across mismatch. That target stands in `signoff/pending`, which CI
+prints. The design notes give the headroom budget, the crossings of the specification's ranges,
+which run outside CI (`make crossings`), the schematic against the extracted core, and the model's
+way to its agreement.
 
 ![buffer_ota](doc/plots/buffer_ota.png) ![bias_core](doc/plots/bias_core.png)
 
@@ -88,7 +93,7 @@ make test     # pytest, then signoff run on each configuration in signoff/
 ```
 
 Longer runs outside CI, whose results are in the design notes and the datasheet: `make crossings`,
-`make headroom`, `make nulling`, `make plots`, `make model-sweep` (the model over all 256 codes in
+`make headroom`, `make nulling`, `make inl-mismatch` (INL over 100 mismatch samples at fs_hot_low), `make plots`, `make model-sweep` (the model over all 256 codes in
 both gains at every corner of a model run) and `make datasheet` (the datasheet's curves from a
 sign-off run, named by `SIGNOFF_RUN`).
 
@@ -108,7 +113,7 @@ distribution tools, then runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, and the top level `dac8.spice` |
+| cells/ | one SPICE subcircuit a block, hand-written but for `buffer_ota.spice`, which `buffer_ota.py` types out as one instance a drawn finger, and the top level `dac8.spice` |
 | layout/ | Magic Tcl scripts of the drawn core, buffer_ota and bias_core |
 | rtl/ | `dac8_ctrl.sv`, the register |
 | model/ | `dac8.va`, the Verilog-A model |
