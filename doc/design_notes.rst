@@ -429,7 +429,9 @@ With the old 0.42/4 detector (on the 4 um bin edge) the ratio was 0.75 to 0.94, 
 to 1.44 V, and xst3 fed up to 166 nA into vbn, which raised the core current by up to 20 % on the
 extracted core at ss, -40 C, 1.98 V. A sweep of xst2's width put the ratio of three at a kick of
 17 to 23 mV, so the ``startup_kick`` row bounds kick at 20 mV at -40 C, 1.98 V on every CI corner
-(``benches/branch.sp``, an operating point of the core loaded by the buffer). The detector still
+(``benches/branch.sp``, an operating point of the core loaded by the buffer). The kick level has a
+bench of its own rather than a line in the ramp bench, because the planted fault removes the
+branch, and a probe of kick would then void the ramp bench's run instead of failing its row. The detector still
 lets a dead core start: at a dead vbn it leaks 26 pA at ff, 85 C, 1.98 V and 24 pA at 1.62 V,
 against 260 nA and 125 nA from the pull-up, and kick rises to the supply.
 
