@@ -855,8 +855,9 @@ Each pair of figures is schematic, then extracted. Settling is 1 to 9 % slower a
 and the phase margin 0.5 to 2.1 degrees higher. The schematic now holds one instance a drawn
 finger, so both netlists draw mismatch finger by finger and the offset sigma is within 4 % of
 each other, where the old schematic (one device each) read 17 to 20 % lower than its extraction.
-A second mismatch draw (``--seed 7``) of the extracted core gives 1.35 mV at tt and 1.37 mV at
-fs_hot_low, against 1.40 and 1.42 mV on the draw that CI uses and the 1.6 mV design target. The
+A second mismatch draw (``signoff sim signoff/dac8.toml offset --seed 7``) of the extracted core
+gives 1.33 to 1.37 mV over the five CI corners (1.35 mV at tt, 1.37 mV at fs_hot_low), against
+1.39 to 1.42 mV on the draw that CI uses and the 1.6 mV design target. The
 old core gave 1.78 and 1.86 mV on that draw.
 
 Whole-circuit bench CPU time
