@@ -920,6 +920,8 @@ samples and ten corner runs), and 202 s for its five planted faults. The extract
 361 devices against 210. A first CI attempt on commit 0fc5f7b, with the linearity deck that kept
 its DC sweep under an idle XSPICE instance, was stopped after about 13 minutes, because each
 dnl_yield sample at ss_cold took 1.5 minutes or more with that deck.
+The same CI run on commit 3135d25, after changes to the documents and one comment, gave the
+same ``spec/values.csv`` and SIGNOFF PASS on all three configurations in 1001 s.
 
 Behavioural model
 -----------------

@@ -31,7 +31,9 @@ extracted layout.
 
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
 run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 4793e43 on
-2026-12-25 with an empty HOME (verdict SIGNOFF PASS, `make test` took 924 s on 8 cores).
+2026-12-25 with an empty HOME (verdict SIGNOFF PASS, `make test` took 924 s on 8 cores). The same
+run on commit 3135d25 gave the same `spec/values.csv` and SIGNOFF PASS on all three configurations
+in 1001 s.
 "Extracted core" means that buffer_ota and bias_core were simulated from their drawn and extracted
 layout, with the ladder, switches, gain network and register from their schematics (the register
 typed out from Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from
