@@ -1,3 +1,4 @@
+import math
 import os
 import random
 import re
@@ -25,15 +26,23 @@ RISE = 5_000
 FALL = 15_000
 TAIL = 50_000
 
-# The register's outputs are checked bit for bit, so the output check has to catch a wrong bit
-# order, range or reference, and allows the specification's INL limit of 1 lsb, which covers
-# the model's static error at the ends of the range (about 0.6 lsb at code 16 in gain 1). The
-# output is judged 4 us after the last change, ten times the settling of a full step into
-# 2 pF, and only over codes 16 to 239, where the specification holds the converter to its DNL
-# and INL. Codes outside are loaded and checked in the register alone.
+# the register's outputs are checked bit for bit, so the output check only has to catch a wrong
+# bit order, range or reference. each output is judged against the model's own static output at
+# its code and range, taken from an operating point per code in a run of its own, because the
+# model's static error against the ideal line (up to 0.6 lsb at code 16 in gain 1) would hide a
+# slip of one lsb. a settled output lies within 1e-6 lsb of its operating point, and 0.25 lsb
+# still fails every code that a swapped bit moves. the output is judged 4 us after the last
+# change, ten times the settling of a full step into 2 pF, and only over codes 16 to 239, where
+# the specification holds the converter to its DNL and INL. codes outside are loaded and
+# checked in the register alone.
 SETTLE = 4_000_000
-TOLERANCE_LSB = 1.0
+TOLERANCE_LSB = 0.25
 FIRST, LAST = 16, 239
+
+# static run, one row per code and range, with the cosim deck's own supply and reference lines
+CODES = 256
+RANGES = (0, 1)
+SUPPLIES = ("vdd", "vrefsrc", "rref")
 
 # the deck's d_cosim delay, and how far ahead of the next input event the register is checked
 DELAY = 1_000
@@ -370,10 +379,46 @@ def read_waveform(path):
     return table
 
 
-def check_output(samples, table, tolerance=TOLERANCE_LSB):
-    """Compare v(out) with code x v(vref) / 256 x gain at each sample (instant in ps, code, range).
+def read_static(path):
+    """{(code, range): v(out)} from the static run's rows of code, range and v(out).
 
-    The error is in LSB of the range, gain 1 with range 0 and 2 with range 1.
+    wrdata puts a scale column first, which is not read. Every code must come once in each range.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read: {error}") from None
+
+    static = {}
+    for number, line in enumerate(lines, 1):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read {line!r}") from None
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: expected 4 finite numbers, got {line!r}")
+        _, code, range_bit, level = values
+        key = (int(code), int(range_bit))
+        if key != (code, range_bit) or not 0 <= code < CODES or range_bit not in RANGES:
+            raise BenchError(f"{path}:{number}: no code {code:g} in range {range_bit:g}")
+        if key in static:
+            raise BenchError(f"{path}:{number}: code {key[0]} in range {key[1]} comes twice")
+        static[key] = level
+
+    missing = [(code, range_bit) for range_bit in RANGES for code in range(CODES)
+               if (code, range_bit) not in static]
+    if missing:
+        raise BenchError(f"{path}: {len(missing)} of {CODES * len(RANGES)} rows missing, "
+                         f"the first code {missing[0][0]} in range {missing[0][1]}")
+    return static
+
+
+def check_output(samples, table, static, tolerance=TOLERANCE_LSB):
+    """Compare v(out) with the static output at each sample (instant in ps, code, range).
+
+    `static` is {(code, range): v(out)}. The error is in LSB of the range, v(vref) / 256 at
+    gain 1 with range 0 and twice that at gain 2 with range 1.
     Returns (number of checks, failure lines, largest error magnitude in LSB).
     """
     times, out, vref = table[:, 0], table[:, 1], table[:, 2]
@@ -383,8 +428,10 @@ def check_output(samples, table, tolerance=TOLERANCE_LSB):
         at = instant * 1e-12
         if not times[0] <= at <= times[-1]:
             raise BenchError(f"{at * 1e6:.3f} us is outside the waveform")
+        if (code, range_bit) not in static:
+            raise BenchError(f"no static output at code {code} in range {range_bit}")
         lsb = float(numpy.interp(at, times, vref)) * (2 if range_bit else 1) / 256
-        error = (float(numpy.interp(at, times, out)) - code * lsb) / lsb
+        error = (float(numpy.interp(at, times, out)) - static[code, range_bit]) / lsb
         worst = max(worst, abs(error))
         if abs(error) > tolerance:
             failures.append(f"{at * 1e6:.3f} us: code {code}, range {range_bit}: "
@@ -430,10 +477,38 @@ def deck(template, values):
     return text
 
 
-def cosim(folder):
-    if not MODEL.is_file():
-        raise BenchError(f"{MODEL}: no such file (make build/model/dac8.osdi)")
+def spice(folder, name, log):
+    output = execute(["ngspice", "-b", name], folder, log)
+    problems = [line.strip() for line in output.splitlines() if PROBLEMS.search(line)]
+    if problems:
+        raise BenchError(f"ngspice: {problems[0]}, see {folder / log}")
+    return output
 
+
+def supplies(template):
+    """The supply and reference lines of a deck, one for each name in SUPPLIES."""
+    lines = [line for line in template.splitlines() if line.split()[:1] and line.split()[0].lower() in SUPPLIES]
+    names = sorted(line.split()[0].lower() for line in lines)
+    if names != sorted(SUPPLIES):
+        raise BenchError(f"the cosim deck has {', '.join(names) or 'none'} of {', '.join(SUPPLIES)}")
+    return "\n".join(lines)
+
+
+def static_run(folder):
+    """The model's static output at every code in both ranges, as read_static returns it."""
+    path = folder / "logic_static.txt"
+    path.unlink(missing_ok=True)
+    values = {
+        "supplies": supplies((SOURCES / "dac8_cosim.cir").read_text()),
+        "model": MODEL,
+        "table": path,
+    }
+    (folder / "logic_static.cir").write_text(deck((SOURCES / "dac8_static.cir").read_text(), values))
+    spice(folder, "logic_static.cir", "ngspice_static.log")
+    return read_static(path)
+
+
+def cosim(folder, static):
     run = build()
     states = register(run.events)
     stop = run.now + TAIL
@@ -454,12 +529,9 @@ def cosim(folder):
 
     execute(["iverilog", "-g2012", "-o", files["register"], SOURCES / "dac8_cosim.sv", RTL],
             folder, "iverilog_cosim.log")
-    output = execute(["ngspice", "-b", "logic.cir"], folder, "ngspice.log")
+    output = spice(folder, "logic.cir", "ngspice.log")
     if STARTED not in output:
         raise BenchError(f"the register did not start in icarus, see {folder / 'ngspice.log'}")
-    problems = [line.strip() for line in output.splitlines() if PROBLEMS.search(line)]
-    if problems:
-        raise BenchError(f"ngspice: {problems[0]}, see {folder / 'ngspice.log'}")
 
     table = read_waveform(files["waveform"])
     if table[-1, 0] < stop * 1e-12 * (1 - 1e-9):
@@ -467,7 +539,7 @@ def cosim(folder):
     changes = read_vcd(files["vcd"])
 
     register_checks, register_failures = check_register(states, changes, stop)
-    output_checks, output_failures, worst = check_output(samples, table)
+    output_checks, output_failures, worst = check_output(samples, table, static)
     if register_checks == 0 or output_checks == 0:
         raise BenchError("no check was made")
     return register_checks, output_checks, register_failures + output_failures, worst
@@ -488,9 +560,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        if not MODEL.is_file():
+            raise BenchError(f"{MODEL}: no such file (make build/model/dac8.osdi)")
         start = time.monotonic()
-        register_checks, output_checks, failures, worst = cosim(folder)
-        middle = time.monotonic()
+        static = static_run(folder)
+        first = time.monotonic()
+        register_checks, output_checks, failures, worst = cosim(folder, static)
+        second = time.monotonic()
         samples, unknowns = reset(folder)
         end = time.monotonic()
     except BenchError as error:
@@ -499,11 +575,13 @@ def main():
 
     for line in failures[:20]:
         print(f"logic: {line}", file=sys.stderr)
+    print(f"* static output of the model at {len(static)} codes and ranges, in {first - start:.1f} s")
     print(f"* {register_checks} register checks, and {output_checks} output checks within {TOLERANCE_LSB} lsb "
-          f"at codes {FIRST} to {LAST}, {SETTLE / 1e6:g} us after the last change, in {middle - start:.1f} s")
-    print(f"* largest output error {worst:.3f} lsb")
+          f"of the static output at codes {FIRST} to {LAST}, {SETTLE / 1e6:g} us after the last change, "
+          f"in {second - first:.1f} s")
+    print(f"* largest output error {worst:.3g} lsb")
     print(f"failures = {len(failures)}")
-    print(f"* {samples} samples in and after reset, in {end - middle:.1f} s")
+    print(f"* {samples} samples in and after reset, in {end - second:.1f} s")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

@@ -61,6 +61,9 @@ def garbled_vcd(tmp_path):
 
 LSB = 0.6 / 256
 
+# the ideal line at the case waveform's 0.6 V reference
+IDEAL = {(code, range_bit): code * LSB * (1 + range_bit) for code in range(256) for range_bit in (0, 1)}
+
 
 def levels(clk=0, rst_n=1, load=0, range=0, code=0):
     return {"clk": clk, "rst_n": rst_n, "load": load, "range": range, "code": code}
@@ -312,19 +315,19 @@ def table():
 
 
 def test_output_on_code_passes_in_both_ranges(table):
-    checks, failures, worst = logic.check_output([(1_500_000, 128, 0), (1_500_000, 64, 1)], table)
+    checks, failures, worst = logic.check_output([(1_500_000, 128, 0), (1_500_000, 64, 1)], table, IDEAL)
     assert (checks, failures) == (2, [])
     assert worst == pytest.approx(0, abs=1e-9)
 
 
 def test_output_of_the_wrong_range_fails(table):
-    failures = logic.check_output([(1_500_000, 128, 1)], table)[1]
+    failures = logic.check_output([(1_500_000, 128, 1)], table, IDEAL)[1]
     assert failures == ["1.500 us: code 128, range 1: out is -64.00 lsb off"]
 
 
 def test_output_error_is_signed_and_interpolated(table):
     checks, failures, worst = logic.check_output([(2_500_000, 128, 0), (3_000_000, 128, 0), (1_500_000, 129, 0)], table,
-                                                 tolerance=0.5)
+                                                 IDEAL, tolerance=0.5)
     assert worst == pytest.approx(1.0)
     assert failures == ["3.000 us: code 128, range 0: out is +0.60 lsb off",
                         "1.500 us: code 129, range 0: out is -1.00 lsb off"]
@@ -333,27 +336,29 @@ def test_output_error_is_signed_and_interpolated(table):
 @pytest.mark.parametrize("order", [1, -1])
 def test_output_worst_is_the_largest_magnitude_in_either_order(table, order):
     samples = [(2_500_000, 128, 0), (1_500_000, 129, 0), (3_000_000, 128, 0)][::order]
-    assert logic.check_output(samples, table)[2] == pytest.approx(1.0)
+    assert logic.check_output(samples, table, IDEAL)[2] == pytest.approx(1.0)
     samples = [(2_500_000, 128, 0), (1_500_000, 128, 0)][::order]
-    assert logic.check_output(samples, table)[2] == pytest.approx(0.3)
+    assert logic.check_output(samples, table, IDEAL)[2] == pytest.approx(0.3)
 
 
 def test_output_tolerance_is_the_bound(table):
-    assert logic.check_output([(2_500_000, 128, 0)], table, tolerance=0.31)[1] == []
-    assert len(logic.check_output([(2_500_000, 128, 0)], table, tolerance=0.29)[1]) == 1
+    assert logic.check_output([(2_500_000, 128, 0)], table, IDEAL, tolerance=0.31)[1] == []
+    assert len(logic.check_output([(2_500_000, 128, 0)], table, IDEAL, tolerance=0.29)[1]) == 1
 
 
+@pytest.mark.xfail(strict=True, reason="the expected level is the model's static output at the deck's own reference, "
+                                      "so it no longer moves with the measured v(vref)")
 def test_output_lsb_follows_the_measured_reference(tmp_path):
     path = tmp_path / "vref.dat"
     path.write_text("time v(out) v(vref)\n0 0.25 0.5\n1e-6 0.25 0.5\n")
-    checks, failures, worst = logic.check_output([(500_000, 128, 0)], logic.read_waveform(path))
+    checks, failures, worst = logic.check_output([(500_000, 128, 0)], logic.read_waveform(path), IDEAL)
     assert failures == []
     assert worst == pytest.approx(0, abs=1e-9)
 
 
 def test_output_outside_the_waveform_fails(table):
     with pytest.raises(logic.BenchError, match="outside the waveform"):
-        logic.check_output([(3_500_000, 128, 0)], table)
+        logic.check_output([(3_500_000, 128, 0)], table, IDEAL)
 
 
 # count lines and deck
