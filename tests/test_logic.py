@@ -1,5 +1,8 @@
+import math
+import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 import logic
@@ -359,6 +362,195 @@ def test_output_lsb_follows_the_measured_reference(tmp_path):
 def test_output_outside_the_waveform_fails(table):
     with pytest.raises(logic.BenchError, match="outside the waveform"):
         logic.check_output([(3_500_000, 128, 0)], table, IDEAL)
+
+
+def test_output_without_a_static_level_fails(table):
+    static = dict(IDEAL)
+    del static[128, 0]
+    with pytest.raises(logic.BenchError, match="no static output at code 128 in range 0"):
+        logic.check_output([(2_500_000, 128, 0)], table, static)
+
+
+# output against the model's static table
+
+# a static error of up to 0.6 lsb that moves along the codes, as the model's does
+BOWED = {(code, range_bit): (code + 0.6 * math.cos(code / 40)) * LSB * (1 + range_bit)
+         for code in range(256) for range_bit in (0, 1)}
+
+JUDGED = [(code, range_bit) for range_bit in (0, 1) for code in range(logic.FIRST, logic.LAST + 1)]
+
+
+def swapped(code):
+    """The code with b0 and b1 exchanged."""
+    return code & ~3 | (code & 1) << 1 | (code & 2) >> 1
+
+
+def settled(levels, offsets=None):
+    """Samples 1 us apart over every judged code, and a waveform at `levels` shifted by `offsets` (lsb)."""
+    offsets = offsets or {}
+    samples = [((index + 1) * 1_000_000, code, range_bit) for index, (code, range_bit) in enumerate(JUDGED)]
+    rows = [(0.0, 0.0, 0.6)]
+    for instant, code, range_bit in samples:
+        out = levels[code, range_bit] + offsets.get((code, range_bit), 0) * LSB * (1 + range_bit)
+        rows.append((instant * 1e-12, out, 0.6))
+    return samples, numpy.array(rows)
+
+
+def test_output_equal_to_the_static_table_passes():
+    samples, waveform = settled(BOWED)
+    checks, failures, worst = logic.check_output(samples, waveform, BOWED)
+    assert (checks, failures) == (448, [])
+    assert worst == pytest.approx(0, abs=1e-9)
+
+
+def test_output_near_the_static_table_gives_its_known_worst():
+    samples, waveform = settled(BOWED, {(16, 0): 0.2, (239, 1): -0.15, (128, 1): 0.1})
+    checks, failures, worst = logic.check_output(samples, waveform, BOWED)
+    assert (checks, failures) == (448, [])
+    assert worst == pytest.approx(0.2)
+
+
+def test_output_just_over_the_tolerance_fails():
+    samples, waveform = settled(BOWED, {(17, 1): -0.26})
+    failures = logic.check_output(samples, waveform, BOWED)[1]
+    assert failures == ["226.000 us: code 17, range 1: out is -0.26 lsb off"]
+
+
+def test_output_with_b0_and_b1_swapped_fails_at_every_code_they_move():
+    levels = {(code, range_bit): BOWED[swapped(code), range_bit] for code, range_bit in BOWED}
+    samples, waveform = settled(levels)
+    moved = [(code, range_bit) for code, range_bit in JUDGED if swapped(code) != code]
+    failures = logic.check_output(samples, waveform, BOWED)[1]
+    assert len(moved) == 224
+    found = [re.fullmatch(r"[\d.]+ us: code (\d+), range (\d): out is ([+-][\d.]+) lsb off", line) for line in failures]
+    assert [(int(match[1]), int(match[2])) for match in found] == moved
+    assert all(0.95 < abs(float(match[3])) < 1.05 for match in found)
+
+
+def test_output_with_b0_and_b1_swapped_hides_within_1_lsb_of_the_ideal_line():
+    levels = {(code, range_bit): BOWED[swapped(code), range_bit] for code, range_bit in BOWED}
+    samples, waveform = settled(levels)
+    failures = logic.check_output(samples, waveform, IDEAL, tolerance=1.0)[1]
+    assert len(failures) == 112
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_worst_against_the_static_table_is_picked_in_either_order(order):
+    samples, waveform = settled(BOWED, {(20, 0): 0.1, (20, 1): -0.22, (200, 1): 0.15, (200, 0): -0.05})
+    picked = [sample for sample in samples if sample[1] in (20, 200)][::order]
+    checks, failures, worst = logic.check_output(picked, waveform, BOWED)
+    assert (checks, failures) == (4, [])
+    assert worst == pytest.approx(0.22)
+
+
+# static table
+
+def static_text(levels):
+    """Rows as the static run's wrdata writes them, the scale column first."""
+    return "".join(f" 1.000000000000e+00  {code:.12e}  {range_bit:.12e}  {levels[code, range_bit]:.12e} \n"
+                   for range_bit in (0, 1) for code in range(256))
+
+
+def test_static_table_round_trip(tmp_path):
+    path = tmp_path / "static.txt"
+    path.write_text(static_text(BOWED))
+    static = logic.read_static(path)
+    assert static.keys() == BOWED.keys()
+    assert all(static[key] == pytest.approx(BOWED[key], rel=1e-11) for key in BOWED)
+
+
+def test_static_table_missing_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="cannot read"):
+        logic.read_static(tmp_path / "none.txt")
+
+
+def test_static_table_with_a_row_left_out_fails(tmp_path):
+    path = tmp_path / "static.txt"
+    lines = static_text(BOWED).splitlines(keepends=True)
+    del lines[256 + 17]
+    path.write_text("".join(lines))
+    with pytest.raises(logic.BenchError, match="1 of 512 rows missing, the first code 17 in range 1"):
+        logic.read_static(path)
+
+
+def test_static_table_that_stops_early_fails(tmp_path):
+    path = tmp_path / "static.txt"
+    path.write_text("".join(static_text(BOWED).splitlines(keepends=True)[:300]))
+    with pytest.raises(logic.BenchError, match="212 of 512 rows missing, the first code 44 in range 1"):
+        logic.read_static(path)
+
+
+def test_empty_static_table_fails(tmp_path):
+    path = tmp_path / "static.txt"
+    path.write_text("")
+    with pytest.raises(logic.BenchError, match="512 of 512 rows missing"):
+        logic.read_static(path)
+
+
+@pytest.mark.parametrize("row, message", [
+    (" 1 40 0 0.1 0.2", "expected 4"),
+    (" 1 40 0", "expected 4"),
+    (" 1 40 0 nan", "expected 4 finite"),
+    (" 1 40 0 -inf", "expected 4 finite"),
+    (" 1 40 0 0.0938a", "cannot read"),
+    ("v(out) 1 40 0", "cannot read"),
+    (" 1 40.5 0 0.1", "no code 40.5 in range 0"),
+    (" 1 256 0 0.1", "no code 256 in range 0"),
+    (" 1 -1 0 0.1", "no code -1 in range 0"),
+    (" 1 40 2 0.1", "no code 40 in range 2"),
+    (" 1 40 0 0.1", "code 40 in range 0 comes twice"),
+])
+def test_static_table_garbled_fails(tmp_path, row, message):
+    path = tmp_path / "static.txt"
+    path.write_text(static_text(BOWED) + row + "\n")
+    with pytest.raises(logic.BenchError, match=f":513: {message}"):
+        logic.read_static(path)
+
+
+def test_supplies_are_the_cosim_deck_lines():
+    lines = logic.supplies((logic.SOURCES / "dac8_cosim.cir").read_text()).splitlines()
+    assert [line.split()[0] for line in lines] == ["vdd", "vrefsrc", "rref"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vdd vdd 0 1.8\nvrefsrc vref_src 0 0.6\n", "has vdd, vrefsrc of"),
+    ("vdd vdd 0 1.8\nvdd vdd 0 1.8\nvrefsrc vref_src 0 0.6\nrref vref_src vref 100\n", "has rref, vdd, vdd"),
+    ("* none\n", "has none of"),
+])
+def test_supplies_missing_or_twice_fail(text, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.supplies(text)
+
+
+def static_sources(tmp_path, template):
+    sources = tmp_path / "sources"
+    sources.mkdir()
+    (sources / "dac8_cosim.cir").write_text((logic.SOURCES / "dac8_cosim.cir").read_text())
+    (sources / "dac8_static.cir").write_text(template)
+    return sources
+
+
+def test_static_run_gives_every_code_in_both_ranges(tmp_path):
+    static = logic.static_run(tmp_path)
+    assert len(static) == 512
+    for code, range_bit in [(16, 0), (128, 0), (239, 0), (16, 1), (128, 1), (239, 1)]:
+        assert static[code, range_bit] == pytest.approx(IDEAL[code, range_bit], abs=LSB * (1 + range_bit))
+    assert all(static[code + 1, 1] > static[code, 1] for code in range(logic.FIRST, logic.LAST))
+
+
+def test_static_run_that_stops_early_fails(tmp_path, monkeypatch):
+    template = (logic.SOURCES / "dac8_static.cir").read_text()
+    assert "while row < 512" in template
+    monkeypatch.setattr(logic, "SOURCES", static_sources(tmp_path, template.replace("while row < 512", "while row < 256")))
+    with pytest.raises(logic.BenchError, match="256 of 512 rows missing, the first code 0 in range 1"):
+        logic.static_run(tmp_path)
+
+
+def test_static_run_without_an_operating_point_fails(tmp_path, monkeypatch):
+    template = (logic.SOURCES / "dac8_static.cir").read_text()
+    monkeypatch.setattr(logic, "SOURCES", static_sources(tmp_path, template.replace("@supplies@", "@supplies@\nvshort vdd 0 1")))
+    with pytest.raises(logic.BenchError, match="ngspice"):
+        logic.static_run(tmp_path)
 
 
 # count lines and deck
