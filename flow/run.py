@@ -102,6 +102,17 @@ def count_antenna(path):
     return int(counts[0])
 
 
+def first_error(path):
+    """The first line that OpenROAD, OpenSTA or the flow's make marked as an error in a log, or None."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("Error:") or line.startswith("[ERROR "):
+            return line.strip()
+    return None
+
+
 def worst_slack(slack):
     """Worst setup and hold slack over the corners, from {corner: (setup, hold)}."""
     if not slack:
@@ -126,7 +137,9 @@ def run(command, log, cwd, env, minutes):
             process.wait()
             raise FlowError(f"{command[0]} ran out of its {minutes} minutes, see {log}") from None
     if code != 0:
-        raise FlowError(f"{command[0]} exited with {code}, see {log}")
+        error = first_error(log)
+        cause = f" ({error})" if error else ""
+        raise FlowError(f"{command[0]} exited with {code}{cause}, see {log}")
 
 
 def environment():
@@ -167,14 +180,23 @@ def main():
 
     openroad = ["openroad", "-no_init", "-no_splash", "-threads", env["NUM_CORES"], "-exit"]
     slack = {}
+    failed = []
     for corner in CORNERS:
         report = check_dir / f"timing_{corner}.rpt"
         step = dict(env, DAC8_CTRL_ODB=str(final), DAC8_CTRL_SDC=settings["SDC_FILE"],
                     DAC8_CTRL_LIB=settings[f"{corner.upper()}_LIB_FILES"],
                     DAC8_CTRL_RCX=settings[f"{corner.upper()}_RCX_RULES"],
                     DAC8_CTRL_SPEF=str(check_dir / f"6_final_{corner}.spef"), DAC8_CTRL_REPORT=str(report))
-        run(openroad + [str(FLOW / "timing.tcl")], check_dir / f"timing_{corner}.log", check_dir, step, CHECK_MINUTES)
+        # a failed corner does not stop the other, to name the untimed ports of both in one run
+        try:
+            run(openroad + [str(FLOW / "timing.tcl")], check_dir / f"timing_{corner}.log", check_dir, step,
+                CHECK_MINUTES)
+        except FlowError as error:
+            failed.append(f"{corner} corner: {error}")
+            continue
         slack[corner] = read_slack(report)
+    if failed:
+        raise FlowError("; ".join(failed))
 
     drc_report = check_dir / "drc.rpt"
     layout_log = check_dir / "layout.log"

@@ -8,19 +8,13 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(DAC8_CTRL_RCX)
 write_spef $::env(DAC8_CTRL_SPEF)
 
-# constraints as the flow read them after the clock tree
-set ::clock_tree_built 1
-source $::env(DAC8_CTRL_SDC)
-set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+source [file join [file dirname [info script]] check_constraints.tcl]
+read_constraints $::env(DAC8_CTRL_SDC)
 
 # a load set after the parasitics is timed wrongly until they are read again
 read_spef $::env(DAC8_CTRL_SPEF)
 
-if {![check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks]} {
-    error "the constraints leave paths untimed"
-}
+check_constraints
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap input_pins} -digits 4

@@ -34,6 +34,12 @@ OpenRCX from the kit's rules, clocks propagated, and the derates of the SDC.
 At 1.60 V the cold slow Liberty gives less setup slack than the 100 C one, so it stands for the
 slow corner. The flow repairs timing at both corners.
 
+Before the slacks are reported, every input port other than clk must start a constrained max and
+min path at each corner, and every output port must end one. A port without one fails the run,
+which names it (for example `no timed max or min path from input load` when the input delay of
+load is missing). The check of endpoints by `check_setup` alone would pass such an input, because
+its register is still timed from the other inputs.
+
 ## Constraints
 
 The register's inputs come from the transceiver's digital block on the same clock, and its outputs
@@ -60,5 +66,6 @@ recovery and removal like a data input.
 | `constraint.sdc` | clock, derates and port budgets |
 | `post_cts.tcl` | reads the SDC again after clock tree synthesis and repairs setup and hold |
 | `timing.tcl` | times one corner of the routed layout |
+| `check_constraints.tcl` | reads the SDC as after the clock tree and requires a timed path at every port |
 | `layout.tcl` | runs the router's checker and the antenna check on the routed layout |
 | `run.py` | runs the flow and the checks and reads their reports |
