@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+import linearity
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "dac8.osdi"
@@ -15,15 +17,24 @@ LOAD = 2e-12
 BAND = 2.3e-3
 FIT_LOW, FIT_HIGH = 1e3, 20e6
 LADDER_HIGH = 3e6
+LADDER_BITS_HIGH = 30e6
 
-# step deck timing: code 239 loads at 0.2 us, code 16 at 3.2 us, the run ends at 6.2 us
+# step deck timing: the second code loads at 0.2 us, the first again at 3.2 us, and the run
+# ends at 6.2 us
 EDGES = ((0.2e-6, 3.2e-6), (3.2e-6, 6.2e-6))
 
-# kick decks: the rising edge at 0.2 us, the falling one at 2.2 us
-KICK_RISE = (0.2e-6, 2.2e-6)
-KICK_FALL = (2.2e-6, 4.2e-6)
-SHARE_GRID = np.arange(0.1, 0.75, 0.1)
-ALPHA_GRID = np.arange(0.75, 1.001, 0.05)
+# steps on the model and the transistors: (figure, first code, second code, gain). the first
+# is the specification's; no fit or calibration uses any of them
+EVENTS = (("settle_error_pct", 16, 239, 2),
+          ("settle_error_gain1_pct", 16, 239, 1),
+          ("settle_error_carry_pct", 120, 136, 2))
+
+# loop gain of the model at these codes in both gains
+LOOP_CODES = (16, 128, 239)
+
+# charge deck: the input ramps across the pair from 1 us to 21 us
+CHARGE_SPAN = 0.4
+CHARGE_START = 1e-6
 
 VSAT7 = 0.1
 N_PAIR = 1.3
@@ -51,27 +62,23 @@ def _window(time, value, start, stop):
     return time[window], value[window]
 
 
-def settle_time(time, value, start, stop, band=BAND):
-    """Time from start until the output last leaves the band about its value at stop."""
+def settle_time(time, value, start, stop, target, band=BAND):
+    """Time from start until the output last leaves the band about target, an operating
+    point. An output still outside the band at stop never settles, which is an error."""
     time, value = _window(time, value, start, stop)
-    error = np.abs(value - value[-1])
+    error = np.abs(value - target)
     outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last + 1 >= len(time):
-        return stop - start
+        raise ValueError(f"the output ends {error[-1] * 1e3:.3g} mV from its target of "
+                         f"{target:.6g} V and never settles")
 
     # crossing into the band, interpolated
     t0, t1 = time[last], time[last + 1]
     e0, e1 = error[last], error[last + 1]
     return t0 + (e0 - band) / (e0 - e1) * (t1 - t0) - start
-
-
-def overshoot(time, value, start, stop):
-    """Largest rise of a waveform above its value at stop, between start and stop."""
-    time, value = _window(time, value, start, stop)
-    return float(value.max() - value[-1])
 
 
 def _least_squares(columns, target):
@@ -83,8 +90,9 @@ def _least_squares(columns, target):
 
 
 def fit_network(freq, fb2, current2, fb1, current1, high=FIT_HIGH):
-    """Gain network elements from its output driven with 1 V: gain 2 gives rtop, ctop, rbot
-    and cfb, gain 1 the bypass resistance. Currents are those drawn from the source."""
+    """Gain network elements from its output driven with 1 V: gain 2 gives rtop, ctop, rbot,
+    cfb and cnet, the network's own capacitance on out (the out end of Rtop's body), and gain 1
+    the bypass resistance. Currents are those drawn from the source."""
     freq = np.asarray(freq, dtype=float)
     fb2, current2, fb1, current1 = (np.asarray(x, dtype=complex)
                                     for x in (fb2, current2, fb1, current1))
@@ -103,12 +111,13 @@ def fit_network(freq, fb2, current2, fb1, current1, high=FIT_HIGH):
     lowest = int(np.argmin(freq[band]))
     gtop = float((current2[lowest] / (1 - fb2[lowest])).real)
     gbot = float((current2[lowest] / fb2[lowest]).real)
-    (ctop,) = _least_squares([s * (1 - fb2)], current2 - gtop * (1 - fb2))
-    (cfb,) = _least_squares([s * fb2], current2 - gbot * fb2)
-    top1 = (1 - fb1) * (gtop + s * ctop)
+    ctop, cnet = _least_squares([s * (1 - fb2), s * np.ones_like(s)], current2 - gtop * (1 - fb2))
+    top = (1 - fb2) * (gtop + s * ctop)
+    (cfb,) = _least_squares([s * fb2], top - gbot * fb2)
+    top1 = (1 - fb1) * (gtop + s * ctop) + s * cnet
     (gbypass,) = _least_squares([1 - fb1], current1 - top1)
-    params = dict(rtop=1 / gtop, ctop=ctop, rbot=1 / gbot, cfb=cfb, rbypass=1 / gbypass)
-    if min(gtop, gbot, gbypass) <= 0 or min(ctop, cfb) < 0:
+    params = dict(rtop=1 / gtop, ctop=ctop, rbot=1 / gbot, cfb=cfb, cnet=cnet, rbypass=1 / gbypass)
+    if min(gtop, gbot, gbypass) <= 0 or min(ctop, cfb, cnet) < 0:
         raise ValueError(f"network fit gave a non-physical value: {params}")
     return params
 
@@ -118,54 +127,44 @@ def network_load(freq, network):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     top = 1 / network["rtop"] + s * network["ctop"]
     bottom = 1 / network["rbot"] + s * network["cfb"]
-    return top * bottom / (top + bottom)
+    return top * bottom / (top + bottom) + s * network["cnet"]
 
 
-def fit_buffer(freq, v1, cz, out, cc, load=LOAD, extra=None, d2=None, cm=None, low=FIT_LOW,
-               high=FIT_HIGH):
+def fit_buffer(freq, v1, cz, out, d2, cc, load=LOAD, extra=None, low=FIT_LOW, high=FIT_HIGH):
     """Two-stage buffer parameters from its open-loop node voltages for a 1 V input.
 
-    The miller current follows from cc and the voltage across it, so each node's
-    admittances solve linearly: gm1, 1/r1 and c1 at v1, gm6, 1/r2 and c at out. extra is
-    a known admittance on out, which is taken off. With the mirror's diode node d2, half of
-    gm1 feeds the diode's gmm and its capacitance cm, and the mirror's pole is taken out of
-    the first stage. A given cm is held, and gmm is then not fitted.
+    The pair sends half of gm1 into v1 and half into the mirror's diode d2, and the device on
+    v1 passes gds of v1 over to the diode's side through the common source. The diode node
+    gives gmm, cm and gds against half of gm1, and v1 then gives gm1, the rest of its
+    conductance (gv1, the mirror's output), c1 and cgd6, with the miller current from cc and
+    the voltage across it. out gives gm6, 1/r2 and its capacitance, less the load and extra, a
+    known admittance on out.
     """
     freq = np.asarray(freq, dtype=float)
-    v1, cz, out = (np.asarray(x, dtype=complex) for x in (v1, cz, out))
-    diode = np.ones_like(v1) if d2 is None else np.asarray(d2, dtype=complex)
-    if not (freq.shape == v1.shape == cz.shape == out.shape == diode.shape) or freq.ndim != 1:
+    v1, cz, out, d2 = (np.asarray(x, dtype=complex) for x in (v1, cz, out, d2))
+    if not (freq.shape == v1.shape == cz.shape == out.shape == d2.shape) or freq.ndim != 1:
         raise ValueError("node voltages and frequencies differ in length")
-    if not all(np.all(np.isfinite(x)) for x in (freq, v1, cz, out, diode)):
+    if not all(np.all(np.isfinite(x)) for x in (freq, v1, cz, out, d2)):
         raise ValueError("open-loop data holds non-finite values")
     band = (freq >= low) & (freq <= high)
     if band.sum() < 10:
         raise ValueError("too few points in the fit band")
     extra = np.zeros_like(out) if extra is None else np.asarray(extra, dtype=complex)
-    freq, v1, cz, out, extra, diode = (x[band] for x in (freq, v1, cz, out, extra, diode))
+    freq, v1, cz, out, d2, extra = (x[band] for x in (freq, v1, cz, out, d2, extra))
 
     s = 2j * np.pi * freq
+    diode, charge, drain = _least_squares([d2, s * d2, -v1], np.ones_like(d2))
     miller = s * cc * (cz - out)
     # the second stage's gate-drain capacitance cgd6 shows at v1, where it is told apart from
     # c1, and is then taken off at out, where it would merge with c2
-    first = [np.ones_like(v1), v1, s * v1, s * (v1 - out)]
-    if d2 is None:
-        gm1, g1, c1, cgd6 = _least_squares(first, -miller)
-    elif cm is not None:
-        gm1, g1, c1, cgd6 = _least_squares(first, -miller + s * cm * diode)
-    else:
-        gm1, g1, c1, cgd6, cm = _least_squares(first + [-s * diode], -miller)
-        (gmm,) = _least_squares([diode], 0.5 * gm1 - s * cm * diode)
+    gm1, gv1, c1, cgd6 = _least_squares([0.5 * (1 + drain * v1 + diode * d2), v1, s * v1,
+                                         s * (v1 - out)], -miller)
     gm6, g2, cout = _least_squares([v1, out, s * out],
                                    miller - extra * out - s * cgd6 * (out - v1))
     rz = float(np.median(((v1 - cz) / miller).real))
-    params = dict(gm1=gm1, r1=1 / g1, c1=c1, cgd6=cgd6, gm6=gm6, r2=1 / g2, c2=cout - load, rz=rz,
-                  cc=cc)
-    if d2 is not None and "gmm" in locals():
-        params.update(gmm=gmm, cm=cm)
-        if min(gmm, cm) <= 0:
-            raise ValueError(f"mirror fit gave a non-physical value: {params}")
-    if min(gm1, g1, gm6, g2, rz) <= 0:
+    params = dict(gm1=gm1, gds=0.5 * gm1 * drain, gv1=gv1, c1=c1, cgd6=cgd6, gmm=0.5 * gm1 * diode,
+                  cm=0.5 * gm1 * charge, gm6=gm6, r2=1 / g2, c2=cout - load, rz=rz, cc=cc)
+    if min(gm1, gv1, params["gmm"], params["cm"], gm6, g2, rz) <= 0 or params["gds"] < 0:
         raise ValueError(f"open-loop fit gave a non-physical value: {params}")
     return params
 
@@ -232,25 +231,6 @@ def triode_saturation(out_low, conductance, params, vdd, step=1e-6):
     return float(np.sqrt(low * high))
 
 
-def fit_input(freq, tail, v1, current, low=FIT_LOW, high=FIT_HIGH):
-    """Pair gate capacitances from the input current for a 1 V input: to the common source
-    (cgs), to the first stage's output (cgd) and to fixed nodes (cgb)."""
-    freq = np.asarray(freq, dtype=float)
-    tail, v1, current = (np.asarray(x, dtype=complex) for x in (tail, v1, current))
-    if not (freq.shape == tail.shape == v1.shape == current.shape) or freq.ndim != 1:
-        raise ValueError("input data differ in length")
-    if not all(np.all(np.isfinite(x)) for x in (freq, tail, v1, current)):
-        raise ValueError("input data hold non-finite values")
-    band = (freq >= low) & (freq <= high)
-    if band.sum() < 10:
-        raise ValueError("too few points in the fit band")
-    s = 2j * np.pi * freq[band]
-    cgs, cgd, cgb = _least_squares([s * (1 - tail[band]), s * (1 - v1[band]), s], current[band])
-    if cgs < 0 or cgb < 0:
-        raise ValueError(f"input fit gave a negative capacitance: {cgs}, {cgb}")
-    return dict(cgs=cgs, cgd=cgd, cgb=cgb)
-
-
 def fit_tail_node(freq, tail, gm1, low=FIT_LOW, high=FIT_HIGH):
     """Capacitance and conductance of the pair's common source, with both inputs driven by
     1 V: g v + c s v - cgs s (1 - v) = 2 gm1 (1 - v) for the source voltage v."""
@@ -287,6 +267,69 @@ def fit_ladder(freq, impedance, high=LADDER_HIGH):
     if rlad <= 0 or clad < 0:
         raise ValueError("ladder fit gave a non-physical value")
     return dict(rlad=rlad, clad=clad)
+
+
+def ladder_response(freq, rlad, cunit, clad):
+    """Response at lad of each bit's source, normalised, and the output impedance, of an r-2r
+    ladder of units rlad whose capacitance cunit is split over their two ends, with clad more
+    on lad. Nodes: n0 to n6, lad, the legs' middles m0 to m7 and the termination's middle."""
+    nodes = 17
+    lad, middle, termination = 7, 8, 16
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros(nodes)
+
+    def unit(a, b=None):
+        for node in (a, b):
+            if node is not None:
+                conductance[node, node] += 1 / rlad
+                capacitance[node] += 0.5 * cunit
+        if b is not None:
+            conductance[a, b] -= 1 / rlad
+            conductance[b, a] -= 1 / rlad
+
+    for k in range(7):
+        unit(k, k + 1)
+    for k in range(8):
+        unit(middle + k, k)
+        unit(middle + k)
+    unit(0, termination)
+    unit(termination)
+    capacitance[lad] += clad
+
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    admittance = conductance[None, :, :] + s[:, None, None] * np.diag(capacitance)[None, :, :]
+    drive = np.zeros((nodes, 9))
+    drive[middle:middle + 8, :8] = np.eye(8) / rlad
+    drive[lad, 8] = 1.0
+    solution = np.linalg.solve(admittance, np.broadcast_to(drive, (len(s), nodes, 9)))
+    weights = 2.0 ** np.arange(8) / 256
+    return solution[:, lad, :8] / weights, solution[:, lad, 8]
+
+
+def fit_ladder_charge(freq, responses, rlad, high=LADDER_BITS_HIGH):
+    """Unit capacitance and the extra capacitance on lad that fit each bit's response at lad,
+    with each bit fed alone. A coarse grid, then two finer ones about its best point."""
+    freq = np.asarray(freq, dtype=float)
+    responses = np.asarray(responses, dtype=complex)
+    if responses.shape != (len(freq), 8) or not np.all(np.isfinite(responses)):
+        raise ValueError("ladder bit responses are garbled")
+    band = freq <= high
+    if band.sum() < 10 or freq[0] > 0.01 * high:
+        raise ValueError("too few ladder bit points, or none near dc")
+    measured = responses[band] / responses[0].real
+
+    def misfit(cunit, clad):
+        found, _ = ladder_response(freq[band], rlad, cunit, clad)
+        return float(np.sqrt(np.mean(np.abs(found - measured) ** 2)))
+
+    units, extras = np.geomspace(5e-15, 500e-15, 25), np.geomspace(0.5e-15, 500e-15, 25)
+    for _ in range(3):
+        best = min((misfit(cunit, clad), cunit, clad) for cunit in units for clad in extras)
+        units = best[1] * np.geomspace(0.8, 1.25, 11)
+        extras = best[2] * np.geomspace(0.7, 1.4, 11)
+    if best[0] > 0.05:
+        raise ValueError(f"no ladder capacitance fits the bit responses within 5 % ({best[0]:.3g})")
+    return dict(cunit=best[1], clad=best[2], ladder_misfit=best[0])
 
 
 def read_figures(text, names):
@@ -419,6 +462,74 @@ def fit_mirror(drain_voltage, current, diode_voltage, low=0.2):
     return float(np.polyfit(drain_voltage[band], current[band], 1)[0] / reference)
 
 
+def pair_copy(netlist):
+    """A subcircuit holding buffer_ota's input pair and the capacitors on its gates, with v1
+    and d2 brought out as drain1 and drain2. Other nodes that a capacitor reaches go to vss."""
+    keep = {"inp", "inn", "tail", "vbp", "vdd", "vss"}
+    rename = {"v1": "drain1", "d2": "drain2"}
+    lines, gates = [], set()
+    for words in _subcircuits(netlist).get("buffer_ota", []):
+        if words[0].startswith("x") and len(words) > 5 and "pfet" in words[5] and words[2] in ("inp", "inn"):
+            lines.append(" ".join([words[0]] + [rename.get(n, n) for n in words[1:5]] + words[5:]))
+            gates.add(words[2])
+        elif words[0].startswith("c") and len(words) > 3 and {"inp", "inn"} & set(words[1:3]):
+            nodes = [rename.get(n, n if n in keep else "vss") for n in words[1:3]]
+            lines.append(" ".join([words[0]] + nodes + words[3:]))
+    if gates != {"inp", "inn"}:
+        raise SimulationError(f"input pair of buffer_ota not found, only {sorted(gates)}")
+    return (".subckt pair_copy inp inn drain1 drain2 tail vbp vdd vss\n" + "\n".join(lines)
+            + "\n.ends pair_copy\n")
+
+
+def inversion_charge(ic, share):
+    """Inversion charge at a saturated device's source, normalised, for share times the
+    current of inversion coefficient ic: sqrt(ic share + 1/4) - 1/2."""
+    return np.sqrt(ic * np.asarray(share) + 0.25) - 0.5
+
+
+def fit_charge(time, inp, current_inp, current_inn, source, level, width, ic, start=CHARGE_START):
+    """Pair gate charge from a ramp of inp across the pair while inn stays at level: cgb to
+    fixed nodes, cgs to the true source voltage and qch, the channel's charge at balance,
+    which follows the inversion charge for each device's share 1 -+ tanh(vd / 2 width) of the
+    tail current. Currents flow into the gates. Returns the values and the rms misfit as a
+    part of the charge's span."""
+    columns = [np.asarray(x, dtype=float) for x in (time, inp, current_inp, current_inn, source)]
+    if len({x.shape for x in columns}) != 1 or columns[0].ndim != 1:
+        raise ValueError("charge data differ in length")
+    if not all(np.all(np.isfinite(x)) for x in columns):
+        raise ValueError("charge data hold non-finite values")
+    time, inp, current_inp, current_inn, source = (x[columns[0] >= start] for x in columns)
+    if len(time) < 50 or np.any(np.diff(time) <= 0):
+        raise ValueError("too few charge points, or time out of order")
+
+    def integral(current):
+        return np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+
+    charge_inp, charge_inn = integral(current_inp), integral(current_inn)
+    x = np.tanh((inp - level) / (2 * width))
+    ones, zeros = np.ones_like(time), np.zeros_like(time)
+    matrix = np.vstack([
+        np.column_stack([inp, inp - source, -inversion_charge(ic, 1 - x), ones, zeros]),
+        np.column_stack([zeros, level - source, -inversion_charge(ic, 1 + x), zeros, ones])])
+    target = np.concatenate([charge_inp, charge_inn])
+
+    # a capacitance that comes out negative is held at zero and the rest fitted again
+    free = [0, 1, 2, 3, 4]
+    while True:
+        part, *_ = np.linalg.lstsq(matrix[:, free], target, rcond=None)
+        solution = np.zeros(5)
+        solution[free] = part
+        negative = [k for k in free[:-2] if solution[k] < 0]
+        if not negative:
+            break
+        free.remove(min(negative, key=lambda k: solution[k]))
+    cgb, cgs, channel = solution[:3]
+    misfit = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)) / np.ptp(charge_inp))
+    if cgb + cgs + channel <= 0:
+        raise ValueError("charge fit found no gate charge")
+    return dict(cgb=cgb, cgs=cgs, qch=channel * float(inversion_charge(ic, 1.0))), misfit
+
+
 def _subcircuits(netlist):
     cells, name = {}, None
     for line in _logical_lines(netlist):
@@ -452,23 +563,26 @@ def ladder_bits():
 
 
 def model_card(params):
-    names = ("rtop rbot rbypass ctop cfb rlad clad delay0 delay1 delay2 delay3 delay4 delay5 delay6 delay7 alpha cgs cgb vos itail gm1 gm1_low r1 r1_low c1 c1_low v1q cc rz rz_low "
+    names = ("rtop rbot rbypass ctop cfb cnet rlad cunit clad weight0 weight1 weight2 weight3 weight4 weight5 weight6 weight7 qch cgs cgb vos itail gm1 gm1_low lambda_pair c1 v1q cc rz rz_low "
              "ic npair ctail vsat_pair vsd_ref lambda_tail vsat_tail vsg_offset vsg_slope vsrc_mid d2q vtm cm clmm cgd6 i7 clm7 gm6 gm6_low r2 vmid c2 c2_low vsat6 vsat7 vlow").split()
     return ".model dac8model dac8 " + " ".join(f"{name}={params[name]:.6g}" for name in names)
 
 
-def run_deck(workdir, name, includes, extra=""):
-    body = (DECKS / f"{name}.sp").read_text().splitlines()
+def run_deck(workdir, name, includes, extra="", label=None):
+    """Runs benches/model/NAME.sp with the includes and extra lines after its title, as
+    LABEL.sp, with @label@ in the deck replaced."""
+    label = label or name
+    body = (DECKS / f"{name}.sp").read_text().replace("@label@", label).splitlines()
     lines = [body[0]] + [f".include {path}" for path in includes] + [extra] + body[1:]
-    deck = workdir / f"{name}.sp"
+    deck = workdir / f"{label}.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                             text=True, timeout=900)
     log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
+    (workdir / f"{label}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error|unrecognized parameter|not recognized",
                                            log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"{name}.sp failed, see {name}.log")
+        raise SimulationError(f"{label}.sp failed, see {label}.log")
     return log
 
 
@@ -487,12 +601,14 @@ def extract(workdir, header, netlist):
     (workdir / "ladder_bits.spice").write_text(ladder_bits())
     (workdir / "tail_copy.spice").write_text(tail_copy(text))
     (workdir / "mirror_copy.spice").write_text(mirror_copy(text))
+    (workdir / "pair_copy.spice").write_text(pair_copy(text))
     includes = [header, netlist, "miller.spice", "ladder_bits.spice"]
 
     log = run_deck(workdir, "blocks", includes)
     operating = read_figures(log, ["out_op", "inp_op", "v1_op", "tail_op", "low_op", "inp_low_op",
                                    "tail_low_op", "d2_op",
-                                   "source_current", "source_top", "cc_meas"] + [f"delay_bit{k}" for k in range(8)])
+                                   "source_current", "source_top", "cc_meas"]
+                           + [f"bit{k}_op" for k in range(8)])
     net = load_columns(workdir / "network.txt", 12)
     network = fit_network(net[:, 0], net[:, 1] + 1j * net[:, 2], -(net[:, 4] + 1j * net[:, 5]),
                           net[:, 7] + 1j * net[:, 8], -(net[:, 10] + 1j * net[:, 11]))
@@ -501,33 +617,28 @@ def extract(workdir, header, netlist):
     data = load_columns(workdir / "open_loop.txt", 18)
     freq, v1, cz, out, tail, d2 = (data[:, 0],) + tuple(data[:, k] + 1j * data[:, k + 1]
                                                         for k in (1, 4, 7, 10, 16))
-    params = fit_buffer(freq, v1, cz, out, operating["cc_meas"], extra=network_load(freq, network),
-                        d2=d2)
+    params = fit_buffer(freq, v1, cz, out, d2, operating["cc_meas"], extra=network_load(freq, network))
     params.update(network)
 
     bottom = load_columns(workdir / "open_loop_low.txt", 12)
-    low = fit_buffer(bottom[:, 0], bottom[:, 1] + 1j * bottom[:, 2], bottom[:, 4] + 1j * bottom[:, 5],
-                     bottom[:, 7] + 1j * bottom[:, 8], operating["cc_meas"],
-                     extra=network_load(bottom[:, 0], network),
-                     d2=bottom[:, 10] + 1j * bottom[:, 11], cm=params["cm"])
-    for name in ("gm1", "r1", "c1", "rz", "gm6", "c2"):
+    low = fit_buffer(bottom[:, 0], *(bottom[:, k] + 1j * bottom[:, k + 1] for k in (1, 4, 7, 10)),
+                     operating["cc_meas"], extra=network_load(bottom[:, 0], network))
+    for name in ("gm1", "rz", "gm6", "c2"):
         params[f"{name}_low"] = low[name]
+    params["gds_low"] = low["gds"]
     params["vlow"] = operating["low_op"]
 
-    # the source's current flows out of its positive node
-    params.update(fit_input(freq, tail, v1, -(data[:, 13] + 1j * data[:, 14])))
-    params["tail_follow"] = float(np.interp(1e6, freq, tail.real))
     common = load_columns(workdir / "common_mode.txt", 3)
     params.update(fit_tail_node(common[:, 0], common[:, 1] + 1j * common[:, 2], params["gm1"]))
     ladder = load_columns(workdir / "ladder.txt", 3)
-    params.update(fit_ladder(ladder[:, 0], ladder[:, 1] + 1j * ladder[:, 2]))
-
-    # each leg's delay beyond the output pole, which the model's ladder node adds itself
+    params["rlad"] = fit_ladder(ladder[:, 0], ladder[:, 1] + 1j * ladder[:, 2])["rlad"]
+    bits = load_columns(workdir / "ladder_bits.txt", 24)
+    params.update(fit_ladder_charge(bits[:, 0], bits[:, [3 * k + 1 for k in range(8)]]
+                                    + 1j * bits[:, [3 * k + 2 for k in range(8)]], params["rlad"]))
+    # each bit's weight, set alone and fed from its own reference through 100 ohm
+    vref = float(os.environ["SIGNOFF_VREF"])
     for bit in range(8):
-        delay = operating[f"delay_bit{bit}"]
-        if not delay > 0:
-            raise SimulationError(f"ladder delay of bit {bit} is not positive")
-        params[f"delay{bit}"] = max(delay - params["rlad"] * params["clad"], 0.0)
+        params[f"weight{bit}"] = operating[f"bit{bit}_op"] / vref
     params["v1q"] = operating["v1_op"]
     params["vos"] = operating["out_op"] / 2 - operating["inp_op"]
     params["vmid"] = operating["out_op"]
@@ -535,7 +646,6 @@ def extract(workdir, header, netlist):
     # large signal: the tail source is swept on its own, because its current sags toward the
     # top of the input range. the output source is measured with the second stage cut off
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
     run_deck(workdir, "tail", [header, netlist, "tail_copy.spice"])
     sweep = load_columns(workdir / "tail_current.txt", 2)
     params["vsd_ref"] = vdd - operating["tail_op"]
@@ -554,6 +664,17 @@ def extract(workdir, header, netlist):
     params["vsat_pair"] = 0.5 * pair_saturation(params["ic"], thermal_voltage(
         float(os.environ["SIGNOFF_TEMP"])))
     params["vtm"] = 0.5 * params["itail"] / params.pop("gmm")
+    params["lambda_pair"] = params["gds"] / (0.5 * params["itail"])
+
+    # gate charge from a slow ramp of one input across the pair, its drains held where they
+    # sit at mid-scale
+    run_deck(workdir, "charge", [header, netlist, "tail_copy.spice", "pair_copy.spice"],
+             f".param v1q={params['v1q']:.6g} d2q={params['d2q']:.6g} "
+             f"level={operating['inp_op']:.6g} span={CHARGE_SPAN}")
+    ramp = load_columns(workdir / "charge.txt", 8)
+    charge, params["charge_misfit"] = fit_charge(ramp[:, 0], ramp[:, 1], -ramp[:, 3], -ramp[:, 5],
+                                                 ramp[:, 7], operating["inp_op"], width, params["ic"])
+    params.update(charge)
 
     # the mirror's output follows its drain, at half the tail current
     log = run_deck(workdir, "mirror", [header, netlist, "mirror_copy.spice"],
@@ -573,59 +694,81 @@ def extract(workdir, header, netlist):
     return params
 
 
-def calibrate_charge(workdir, header, netlist, params):
-    """Pair gate charge set so that the model's ladder node overshoots at the end of a rising
-    step and undershoots at the end of a falling one as the transistors' does, with the input
-    stepped through the ladder's resistance. Two values are set: the part of the input
-    capacitance that couples to the common source (the rest goes to cgb, which keeps the
-    small-signal input admittance), and alpha, the part of it that stays when a device is
-    cut off."""
-    run_deck(workdir, "kick", [header, netlist],
-             f".param rlad={params['rlad']:.6g} clad={params['clad']:.6g}")
-    data = load_columns(workdir / "kick_transistors.txt", 2)
-    target = np.array([overshoot(data[:, 0], data[:, 1], *KICK_RISE),
-                       overshoot(data[:, 0], -data[:, 1], *KICK_FALL)])
-    if not np.all(target > 0):
-        raise SimulationError(f"the transistors' ladder node shows no kick: {target}")
-
-    def trial(share, alpha):
-        cgs = params["cgs"] * share
-        cgb = params["cgb"] + params["cgs"] * (1 - share) * (1 - params["tail_follow"])
-        return dict(params, cgs=cgs, cgb=cgb, alpha=alpha,
-                    **{f"delay{bit}": 0.0 for bit in range(8)})
-
-    def mismatch(share, alpha):
-        try:
-            run_deck(workdir, "kick_model", [header],
-                     f"{model_card(trial(share, alpha))}\n.control\npre_osdi {OSDI}\n.endc")
-            data = load_columns(workdir / "kick_model.txt", 2)
-        except SimulationError:
-            return np.inf, None
-        kick = np.array([overshoot(data[:, 0], data[:, 1], *KICK_RISE),
-                         overshoot(data[:, 0], -data[:, 1], *KICK_FALL)])
-        return float(np.sum(((kick - target) / target) ** 2)), kick
-
-    def search(shares, alphas, best):
-        for share in shares:
-            for alpha in alphas:
-                error, kick = mismatch(share, alpha)
-                if error < best[0]:
-                    best = (error, share, alpha, kick)
-        return best
-
-    # a coarse grid, then a finer one about its best point
-    best = search(SHARE_GRID, ALPHA_GRID, (np.inf, None, None, None))
-    if best[3] is None:
-        raise SimulationError("no gate charge gave a model kick run")
-    best = search(best[1] + np.array([-0.05, 0.0, 0.05]),
-                  np.clip(best[2] + np.array([-0.025, 0.0, 0.025]), 0.0, 1.0), best)
-    chosen = trial(best[1], best[2])
-    return {name: chosen[name] for name in ("cgs", "cgb", "alpha")}, target, best[3]
+def bit_levels(prefix, code):
+    return " ".join(f"{prefix}{bit}={code >> bit & 1}" for bit in range(8))
 
 
-def settle_both(path):
+def targets(workdir, header, netlist, card):
+    """Output operating points of the transistors and of the model at each step's two codes."""
+    points = sorted({(code, gain) for _, first, second, gain in EVENTS for code in (first, second)})
+    lines, names = [card], []
+    for code, gain in points:
+        name = f"{code}_{gain}"
+        bits = " ".join(f"b{name}_{bit}" for bit in range(8))
+        lines += [f"v{name}_{bit} b{name}_{bit} 0 {{{code >> bit & 1} * vdd}}" for bit in range(8)]
+        lines.append(f"vrange{name} range{name} 0 {{{gain - 1} * vdd}}")
+        lines.append(f"vref{name} vref_source{name} 0 {{vref}}")
+        lines.append(f"rref{name} vref_source{name} vref{name} 100")
+        lines.append(f"x{name} {bits} range{name} vref{name} fb{name} fb{name} out{name} vdd 0 dac8_analog")
+        lines.append(f"n{name} model{name} mfb{name} mfb{name} vref{name} range{name} {bits} vdd 0 dac8model")
+        names.append(name)
+    lines += [".control", f"pre_osdi {OSDI}", "op"]
+    for name in names:
+        lines += [f"let transistors_{name} = v(out{name})", f'echo "transistors_{name} = $&transistors_{name}"',
+                  f"let model_{name} = v(model{name})", f'echo "model_{name} = $&model_{name}"']
+    lines.append(".endc")
+    log = run_deck(workdir, "targets", [header, netlist, ROOT / "cells" / "dac8.spice"], "\n".join(lines))
+    found = read_figures(log, [f"{kind}_{name}" for name in names for kind in ("transistors", "model")])
+    return {point: (found[f"transistors_{code}_{gain}"], found[f"model_{code}_{gain}"])
+            for point in points for code, gain in [point]}
+
+
+def settle_edges(path, first, second):
+    """Settling times of the step to second and of the step back to first."""
     data = load_columns(path, 2)
-    return [settle_time(data[:, 0], data[:, 1], start, stop) for start, stop in EDGES]
+    return [settle_time(data[:, 0], data[:, 1], start, stop, target)
+            for (start, stop), target in zip(EDGES, (second, first))]
+
+
+def step(workdir, header, netlist, card, first, second, gain, level):
+    """Settling times, rise and fall, of the transistors and of the model."""
+    label = f"step_{first}_{second}_{gain}"
+    extra = f".param gain={gain} {bit_levels('first', first)} {bit_levels('second', second)}"
+    run_deck(workdir, "step", [header, netlist, ROOT / "cells" / "dac8.spice"], extra, label=label)
+    transistors = settle_edges(workdir / f"{label}_transistors.txt", level[first, gain][0],
+                               level[second, gain][0])
+    run_deck(workdir, "step_model", [header], f"{card}\n{extra}\n.control\npre_osdi {OSDI}\n.endc",
+             label=f"{label}_model")
+    model = settle_edges(workdir / f"{label}_model.txt", level[first, gain][1], level[second, gain][1])
+    return transistors, model
+
+
+def read_transfer(path):
+    """Outputs at codes 16 to 239, {gain: array}, from the rows of code and the outputs in gain
+    1 and gain 2 that wrdata writes, the code column repeated before each output."""
+    data = load_columns(path, 4)
+    wanted = np.arange(linearity.FIRST_CODE, linearity.LAST_CODE + 1)
+    if data.shape[0] != len(wanted) or np.any(np.abs(data[:, 0] - wanted) > 1e-6) \
+            or np.any(data[:, 0] != data[:, 2]):
+        raise SimulationError(f"{path.name} does not hold codes {wanted[0]} to {wanted[-1]} once each")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} holds non-finite values")
+    return {1: data[:, 1], 2: data[:, 3]}
+
+
+def static_transfer(workdir, header, card, label="static_model"):
+    """The model's output at codes 16 to 239 in both gains, from an operating point a code."""
+    (workdir / f"{label}.txt").unlink(missing_ok=True)
+    run_deck(workdir, "static_model", [header], f"{card}\n.control\npre_osdi {OSDI}\n.endc",
+             label=label)
+    return read_transfer(workdir / f"{label}.txt")
+
+
+def phase_margin(workdir, header, card):
+    """Phase margins of the model's loop, broken between fb and inn, at LOOP_CODES in both gains."""
+    log = run_deck(workdir, "loop_model", [header], f"{card}\n.control\npre_osdi {OSDI}\n.endc")
+    names = [f"pm{code}_{gain}" for gain in (1, 2) for code in LOOP_CODES]
+    return read_figures(log, names)
 
 
 def main():
@@ -644,32 +787,46 @@ def main():
 
     try:
         params = extract(workdir, header, netlist)
-        charge, kick_target, kick_model = calibrate_charge(workdir, header, netlist, params)
-        params.update(charge)
         card = model_card(params)
         (workdir / "parameters.spice").write_text(card + "\n")
-
-        run_deck(workdir, "step", [header, netlist, ROOT / "cells" / "dac8.spice"])
-        transistors = settle_both(workdir / "step_transistors.txt")
-        run_deck(workdir, "step_model", [header], f"{card}\n.control\npre_osdi {OSDI}\n.endc")
-        model = settle_both(workdir / "step_model.txt")
-    except (SimulationError, ValueError, subprocess.TimeoutExpired) as failure:
+        level = targets(workdir, header, netlist, card)
+        events = [(name, first, second, gain,
+                   step(workdir, header, netlist, card, first, second, gain, level))
+                  for name, first, second, gain in EVENTS]
+        margins = phase_margin(workdir, header, card)
+        figures = {gain: linearity.linearity(outputs)
+                   for gain, outputs in static_transfer(workdir, header, card).items()}
+    except (SimulationError, ValueError, linearity.BadSweep, subprocess.TimeoutExpired) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
     print("* " + card)
-    print("* ladder node kick at the end of the rising and falling step, transistors "
-          f"{kick_target[0] * 1e3:.2f} and {kick_target[1] * 1e3:.2f} mV, "
-          f"model {kick_model[0] * 1e3:.2f} and {kick_model[1] * 1e3:.2f} mV")
-    errors = []
-    for edge, slow, fast in zip(("rise", "fall"), transistors, model):
-        if slow <= 0:
-            print(f"model: the transistors never leave the band on the {edge} edge", file=sys.stderr)
-            return 1
-        errors.append(100 * abs(fast - slow) / slow)
-        print(f"* {edge}: transistors {slow * 1e6:.4f} us, model {fast * 1e6:.4f} us")
-        print(f"settle_us = {fast * 1e6:.6g}")
-    print(f"settle_error_pct = {max(errors):.6g}")
+    print(f"* conductance at v1 besides the pair: open-loop fit {params['gv1'] * 1e6:.3f} uS, "
+          f"mirror copy {params['clmm'] * 0.5 * params['itail'] * 1e6:.3f} uS; pair drain "
+          f"{params['gds'] * 1e6:.3f} uS at code 128, {params['gds_low'] * 1e6:.3f} uS at code 16")
+    print(f"* gate charge fit misfit {100 * params['charge_misfit']:.2f} % of its span, ladder bit "
+          f"responses {100 * params['ladder_misfit']:.2f} % rms")
+    for name, first, second, gain, (transistors, model) in events:
+        errors = []
+        for edge, slow, fast in zip(("rise", "fall"), transistors, model):
+            if slow <= 0:
+                print(f"model: the transistors never leave the band on the {edge} edge of "
+                      f"{first} to {second} in gain {gain}", file=sys.stderr)
+                return 1
+            errors.append(100 * abs(fast - slow) / slow)
+            print(f"* {first} to {second} in gain {gain}, {edge}: transistors {slow * 1e6:.4f} us, "
+                  f"model {fast * 1e6:.4f} us, {errors[-1]:.1f} %")
+        if name == EVENTS[0][0]:
+            for fast in model:
+                print(f"settle_us = {fast * 1e6:.6g}")
+        print(f"{name} = {max(errors):.6g}")
+    for name, value in margins.items():
+        print(f"* model phase margin at code {name[2:].replace('_', ' in gain ')}: {value:.2f} deg")
+    print(f"pm_deg = {min(margins.values()):.6g}")
+    for gain, found in figures.items():
+        print(f"* model static transfer in gain {gain}: DNL {found['dnl_lsb']:.3f} LSB at code "
+              f"{found['dnl_code']}, INL {found['inl_lsb']:.3f} LSB at code {found['inl_code']}")
+    print(f"dnl_lsb = {max(found['dnl_lsb'] for found in figures.values()):.6g}")
     return 0
 
 

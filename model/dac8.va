@@ -2,45 +2,46 @@
 `include "disciplines.vams"
 
 `define LEVEL(pin) (0.5 * (1.0 + tanh((V(pin, vss) - 0.5 * V(vdd, vss)) / vlogic)))
-`define LAG(first, second, pin, delay) \
-        I(first, vss) <+ V(first, vss) - `LEVEL(pin); \
-        I(first, vss) <+ ddt(0.5 * (delay) * V(first, vss)); \
-        I(second, vss) <+ V(second, vss) - V(first, vss); \
-        I(second, vss) <+ ddt(0.5 * (delay) * V(second, vss));
-`define BLEND(mid, low) ((mid) + ((low) - (mid)) * weight)
+`define LEG(middle, node, pin, share, steps) \
+        I(middle, vss) <+ (V(middle, vss) - V(vref, vss) * (share) * (steps) * `LEVEL(pin)) / rlad; \
+        I(middle, node) <+ V(middle, node) / rlad; \
+        I(middle, vss) <+ ddt(cunit * V(middle, vss));
+`define BLEND(mid, low) ((mid) + ((low) - (mid)) * blend)
 
 // parameter defaults are the model bench's values at tt on the extracted core, with the
-// systematic offset left out
-module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
-    inout out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss;
-    electrical out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss;
-    electrical lad, fb, src, d2, v1, cz;
-    electrical lag0, lag1, lag2, lag3, lag4, lag5, lag6, lag7;
-    electrical bit0, bit1, bit2, bit3, bit4, bit5, bit6, bit7;
+// systematic offset left out. fb and inn are apart, as in dac8_analog, so that a loop bench
+// can break the buffer loop; an instance of the converter joins them
+module dac8(out, fb, inn, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
+    inout out, fb, inn, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss;
+    electrical out, fb, inn, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss;
+    electrical lad, src, d2, v1, cz;
+    electrical n0, n1, n2, n3, n4, n5, n6, m0, m1, m2, m3, m4, m5, m6, m7, mt;
 
     // ladder
     parameter real rlad = 71.95k from (0:inf);
-    parameter real clad = 85.77f from [0:inf);
-    parameter real delay0 = 28.43n from [0:inf);
-    parameter real delay1 = 25.06n from [0:inf);
-    parameter real delay2 = 21.28n from [0:inf);
-    parameter real delay3 = 17.39n from [0:inf);
-    parameter real delay4 = 13.48n from [0:inf);
-    parameter real delay5 = 9.554n from [0:inf);
-    parameter real delay6 = 5.631n from [0:inf);
-    parameter real delay7 = 1.707n from [0:inf);
+    parameter real cunit = 53f from [0:inf);
+    parameter real clad = 15f from [0:inf);
+    parameter real weight0 = 3.906m;
+    parameter real weight1 = 7.812m;
+    parameter real weight2 = 15.62m;
+    parameter real weight3 = 31.25m;
+    parameter real weight4 = 62.5m;
+    parameter real weight5 = 125m;
+    parameter real weight6 = 250m;
+    parameter real weight7 = 500m;
 
     // gain network
     parameter real rtop = 71.9k from (0:inf);
     parameter real rbot = 71.98k from (0:inf);
     parameter real rbypass = 300 from (0:inf);
-    parameter real ctop = 354.2f from [0:inf);
-    parameter real cfb = 104.8f from [0:inf);
+    parameter real ctop = 300f from [0:inf);
+    parameter real cfb = 55f from [0:inf);
+    parameter real cnet = 26f from [0:inf);
 
     // input pair and first stage, at mid-scale and at the bottom of the range
-    parameter real cgs = 85.15f from [0:inf);
-    parameter real cgb = 270.7f from [0:inf);
-    parameter real alpha = 850m from [0:1];
+    parameter real cgs = 15f from [0:inf);
+    parameter real cgb = 232f from [0:inf);
+    parameter real qch = 18f from [0:inf);
     parameter real vos = 0;
     parameter real itail = 20.59u from (0:inf);
     parameter real ic = 2.86 from (0:inf);
@@ -56,10 +57,8 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
     parameter real d2q = 443.5m;
     parameter real gm1 = 147.7u from (0:inf);
     parameter real gm1_low = 153.6u from (0:inf);
-    parameter real r1 = 218.5k from (0:inf);
-    parameter real r1_low = 197.3k from (0:inf);
-    parameter real c1 = 2.862p from [0:inf);
-    parameter real c1_low = 2.261p from [0:inf);
+    parameter real lambda_pair = 55m from [0:inf);
+    parameter real c1 = 5.2p from [0:inf);
     parameter real v1q = 416.4m from (0:inf);
     parameter real vtm = 41.28m from (0:inf);
     parameter real cm = 1.519p from [0:inf);
@@ -90,20 +89,9 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
     // logic threshold width
     parameter real vlogic = 20m from (0:inf);
 
-    real code, select, width, slope, knee, x, offset, drain, clm, i6q, vsd, source, ilad, ifb, diode, level, raw, weight, i6, isource;
+    real select, width, slope, knee, x, offset, drain, clm, i6q, vsd, source, ilad, ifb, diode, level, raw, blend, i6, isource, channel;
 
     analog begin
-        // each leg reaches the ladder output later the further it lies from it, two lags a bit
-        `LAG(lag0, bit0, b0, delay0)
-        `LAG(lag1, bit1, b1, delay1)
-        `LAG(lag2, bit2, b2, delay2)
-        `LAG(lag3, bit3, b3, delay3)
-        `LAG(lag4, bit4, b4, delay4)
-        `LAG(lag5, bit5, b5, delay5)
-        `LAG(lag6, bit6, b6, delay6)
-        `LAG(lag7, bit7, b7, delay7)
-        code = V(bit0, vss) + 2 * V(bit1, vss) + 4 * V(bit2, vss) + 8 * V(bit3, vss)
-             + 16 * V(bit4, vss) + 32 * V(bit5, vss) + 64 * V(bit6, vss) + 128 * V(bit7, vss);
         select = `LEVEL(range);
         knee = ln(exp(sqrt(ic)) - 1);
 
@@ -112,17 +100,43 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
         // conductance, and stop at 1.31 times that step below vlow so that none changes sign
         level = sqrt(V(out, vss) * V(out, vss) + 1e-6);
         raw = sinh(2 * vlow / vsat6) / sinh(min(2 * level / vsat6, 80));
-        weight = tanh(raw) / tanh(1.0);
+        blend = tanh(raw) / tanh(1.0);
 
-        // thevenin source of the r-2r ladder
-        I(lad, vss) <+ (V(lad, vss) - V(vref, vss) * code / 256) / rlad;
-        I(lad, vss) <+ ddt(clad * V(lad, vss));
+        // r-2r ladder of units rlad with cunit split over their ends. each leg is two units
+        // from its switch, whose level is scaled so that the bit gives its own weight of vref
+        `LEG(m0, n0, b0, weight0, 256)
+        `LEG(m1, n1, b1, weight1, 128)
+        `LEG(m2, n2, b2, weight2, 64)
+        `LEG(m3, n3, b3, weight3, 32)
+        `LEG(m4, n4, b4, weight4, 16)
+        `LEG(m5, n5, b5, weight5, 8)
+        `LEG(m6, n6, b6, weight6, 4)
+        `LEG(m7, lad, b7, weight7, 2)
+        I(n0, mt) <+ V(n0, mt) / rlad;
+        I(mt, vss) <+ V(mt, vss) / rlad;
+        I(n0, n1) <+ V(n0, n1) / rlad;
+        I(n1, n2) <+ V(n1, n2) / rlad;
+        I(n2, n3) <+ V(n2, n3) / rlad;
+        I(n3, n4) <+ V(n3, n4) / rlad;
+        I(n4, n5) <+ V(n4, n5) / rlad;
+        I(n5, n6) <+ V(n5, n6) / rlad;
+        I(n6, lad) <+ V(n6, lad) / rlad;
+        I(mt, vss) <+ ddt(cunit * V(mt, vss));
+        I(n0, vss) <+ ddt(1.5 * cunit * V(n0, vss));
+        I(n1, vss) <+ ddt(1.5 * cunit * V(n1, vss));
+        I(n2, vss) <+ ddt(1.5 * cunit * V(n2, vss));
+        I(n3, vss) <+ ddt(1.5 * cunit * V(n3, vss));
+        I(n4, vss) <+ ddt(1.5 * cunit * V(n4, vss));
+        I(n5, vss) <+ ddt(1.5 * cunit * V(n5, vss));
+        I(n6, vss) <+ ddt(1.5 * cunit * V(n6, vss));
+        I(lad, vss) <+ ddt((cunit + clad) * V(lad, vss));
 
         // divider in gain 2, bypass in gain 1
         I(out, fb) <+ V(out, fb) * (1 / rtop + (1 - select) / rbypass);
         I(out, fb) <+ ddt(ctop * V(out, fb));
         I(fb, vss) <+ V(fb, vss) * select / rbot;
         I(fb, vss) <+ ddt(cfb * V(fb, vss));
+        I(out, vss) <+ ddt(cnet * V(out, vss));
 
         // pair, each device in moderate inversion at its inversion coefficient ic, with the
         // gm1 that sets the balance width. at balance the common source sits level with the
@@ -130,16 +144,20 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
         width = 0.5 * itail / `BLEND(gm1, gm1_low);
         slope = 2 * npair * $vt;
         ilad = 0.5 * itail / ic * pow(ln(1 + limexp((V(src, lad) - vos) / slope + knee)), 2);
-        ifb = 0.5 * itail / ic * pow(ln(1 + limexp(V(src, fb) / slope + knee)), 2);
+        ifb = 0.5 * itail / ic * pow(ln(1 + limexp(V(src, inn) / slope + knee)), 2);
 
         // each device leaves saturation as its drain (v1 or d2) nears the common source. near
         // the bottom of the range it has the least room, and its offset over the gates grows
-        // toward the bottom because the pair's n-well sits at vdd
+        // toward the bottom because the pair's n-well sits at vdd. in saturation each carries
+        // its own channel-length modulation, counted from its quiescent drain voltage; the
+        // device on v1 passes it to the diode's side through the common source
         offset = vsg_offset + vsg_slope * (V(src, vss) - vsrc_mid);
         drain = V(src, vss) + offset - V(v1, vss) - v1q;
-        ilad = ilad * tanh(0.01 * ln(1 + limexp(drain / 0.01)) / vsat_pair);
+        ilad = ilad * tanh(0.01 * ln(1 + limexp(drain / 0.01)) / vsat_pair)
+             * (1 + lambda_pair * (drain - vsrc_mid - vsg_offset + v1q));
         drain = V(src, vss) + offset - V(d2, vss) - d2q;
-        ifb = ifb * tanh(0.01 * ln(1 + limexp(drain / 0.01)) / vsat_pair);
+        ifb = ifb * tanh(0.01 * ln(1 + limexp(drain / 0.01)) / vsat_pair)
+            * (1 + lambda_pair * (drain - vsrc_mid - vsg_offset + d2q));
 
         // the tail source sags as the common source rises toward vdd, and its voltage is kept
         // from going negative
@@ -153,15 +171,18 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
         I(src, vss) <+ 1e-12 * V(src, vss);
         I(d2, vss) <+ 1e-12 * V(d2, vss);
 
-        // gate charge against the true source voltage, src + offset. a part alpha of each
-        // gate's capacitance stays when its device is cut off, the rest follows the device's
-        // share of the tail current, taken from the gate voltages rather than the source node,
-        // which would make the charge stiff
+        // gate charge: cgb to fixed nodes, cgs to the true source voltage, src + offset, and
+        // the channel's charge, qch at balance, which follows the inversion charge at the
+        // source for the device's share of the tail current. the share comes from the gate
+        // voltages rather than the source node, which would make the charge stiff
+        x = tanh(V(lad, inn) / (2 * width));
+        channel = qch / (sqrt(ic + 0.25) - 0.5);
         I(lad, vss) <+ ddt(cgb * V(lad, vss));
-        x = tanh(V(lad, fb) / (2 * width));
-        I(lad, src) <+ ddt(cgs * (alpha + (1 - alpha) * (1 - x)) * (V(lad, src) - offset));
-        I(fb, vss) <+ ddt(cgb * V(fb, vss));
-        I(fb, src) <+ ddt(cgs * (alpha + (1 - alpha) * (1 + x)) * (V(fb, src) - offset));
+        I(lad, src) <+ ddt(cgs * (V(lad, src) - offset));
+        I(lad, src) <+ ddt(-channel * (sqrt(ic * (1 - x) + 0.25) - 0.5));
+        I(inn, vss) <+ ddt(cgb * V(inn, vss));
+        I(inn, src) <+ ddt(cgs * (V(inn, src) - offset));
+        I(inn, src) <+ ddt(-channel * (sqrt(ic * (1 + x) + 0.25) - 0.5));
 
         // mirror diode, counted from its quiescent level. it collapses while its side of the
         // pair is cut off and takes its gate charge back afterwards
@@ -173,8 +194,8 @@ module dac8(out, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss);
         // the diode's. v1 is counted from its quiescent level v1q, and the mismatch there is
         // the measured offset's
         I(v1, vss) <+ diode * tanh((V(v1, vss) + v1q) / vsatm) * (1 + clmm * V(v1, d2));
-        I(v1, vss) <+ -ilad + V(v1, vss) * `BLEND(1 / r1, 1 / r1_low);
-        I(v1, vss) <+ ddt(`BLEND(c1, c1_low) * V(v1, vss));
+        I(v1, vss) <+ -ilad;
+        I(v1, vss) <+ ddt(c1 * V(v1, vss));
 
         I(v1, cz) <+ V(v1, cz) * `BLEND(1 / rz, 1 / rz_low);
         I(cz, out) <+ ddt(cc * V(cz, out));

@@ -84,6 +84,14 @@ let tail_low_op = v(xota_low.tail)
 let d2_op = v(xota.d2)
 let source_current = i(vforce)
 let source_top = i(vforce_top)
+let bit0_op = v(lad0)
+let bit1_op = v(lad1)
+let bit2_op = v(lad2)
+let bit3_op = v(lad3)
+let bit4_op = v(lad4)
+let bit5_op = v(lad5)
+let bit6_op = v(lad6)
+let bit7_op = v(lad7)
 echo "out_op = $&out_op"
 echo "inp_op = $&inp_op"
 echo "v1_op = $&v1_op"
@@ -94,30 +102,23 @@ echo "tail_low_op = $&tail_low_op"
 echo "d2_op = $&d2_op"
 echo "source_current = $&source_current"
 echo "source_top = $&source_top"
+echo "bit0_op = $&bit0_op"
+echo "bit1_op = $&bit1_op"
+echo "bit2_op = $&bit2_op"
+echo "bit3_op = $&bit3_op"
+echo "bit4_op = $&bit4_op"
+echo "bit5_op = $&bit5_op"
+echo "bit6_op = $&bit6_op"
+echo "bit7_op = $&bit7_op"
 
 ac dec 20 1k 100meg
 let miller = abs(imag(i(vcm))) / (2 * pi * frequency)
 meas ac cc_meas find miller at=1meg
-let delay0 = -cph(v(lad0)) / (2 * pi * frequency)
-let delay1 = -cph(v(lad1)) / (2 * pi * frequency)
-let delay2 = -cph(v(lad2)) / (2 * pi * frequency)
-let delay3 = -cph(v(lad3)) / (2 * pi * frequency)
-let delay4 = -cph(v(lad4)) / (2 * pi * frequency)
-let delay5 = -cph(v(lad5)) / (2 * pi * frequency)
-let delay6 = -cph(v(lad6)) / (2 * pi * frequency)
-let delay7 = -cph(v(lad7)) / (2 * pi * frequency)
-meas ac delay_bit0 find delay0 at=300k
-meas ac delay_bit1 find delay1 at=300k
-meas ac delay_bit2 find delay2 at=300k
-meas ac delay_bit3 find delay3 at=300k
-meas ac delay_bit4 find delay4 at=300k
-meas ac delay_bit5 find delay5 at=300k
-meas ac delay_bit6 find delay6 at=300k
-meas ac delay_bit7 find delay7 at=300k
 wrdata open_loop.txt v(xota.v1) v(xota.cz) v(out) v(xota.tail) i(vinp) v(xota.d2)
 wrdata open_loop_low.txt v(xota_low.v1) v(xota_low.cz) v(out_low) v(xota_low.d2)
 wrdata common_mode.txt v(xota_cm.tail)
 wrdata ladder.txt v(lad)
+wrdata ladder_bits.txt v(lad0) v(lad1) v(lad2) v(lad3) v(lad4) v(lad5) v(lad6) v(lad7)
 wrdata network.txt v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
 .endc
 

@@ -1,27 +1,41 @@
-dac8 model, gain 2 step from code 16 to 239 and back into 2 pF
+dac8 model, a step from the first code to the second and back into 2 pF
 
 * a 1 tohm shunt on every node: without it the model's step stopped on a time step too
-* small for some alpha at ff_hot
+* small at ff_hot
 .option rshunt=1e12
 
 vvdd vdd 0 {vdd}
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 100
 
-vrise rise_src 0 pwl(0 0 200n 0 201n {vdd} 3.2u {vdd} 3.201u 0)
-vfall fall_src 0 pwl(0 {vdd} 200n {vdd} 201n 0 3.2u 0 3.201u {vdd})
-vrange range_src 0 {vdd}
-rrise rise_src rise 1k
-rfall fall_src fall 1k
+* bits from 1 kohm sources with 1 ns edges: the first code, the second at 0.2 us, the first again
+* at 3.2 us
+vb0 b0_src 0 pwl(0 {first0 * vdd} 200n {first0 * vdd} 201n {second0 * vdd} 3.2u {second0 * vdd} 3.201u {first0 * vdd})
+vb1 b1_src 0 pwl(0 {first1 * vdd} 200n {first1 * vdd} 201n {second1 * vdd} 3.2u {second1 * vdd} 3.201u {first1 * vdd})
+vb2 b2_src 0 pwl(0 {first2 * vdd} 200n {first2 * vdd} 201n {second2 * vdd} 3.2u {second2 * vdd} 3.201u {first2 * vdd})
+vb3 b3_src 0 pwl(0 {first3 * vdd} 200n {first3 * vdd} 201n {second3 * vdd} 3.2u {second3 * vdd} 3.201u {first3 * vdd})
+vb4 b4_src 0 pwl(0 {first4 * vdd} 200n {first4 * vdd} 201n {second4 * vdd} 3.2u {second4 * vdd} 3.201u {first4 * vdd})
+vb5 b5_src 0 pwl(0 {first5 * vdd} 200n {first5 * vdd} 201n {second5 * vdd} 3.2u {second5 * vdd} 3.201u {first5 * vdd})
+vb6 b6_src 0 pwl(0 {first6 * vdd} 200n {first6 * vdd} 201n {second6 * vdd} 3.2u {second6 * vdd} 3.201u {first6 * vdd})
+vb7 b7_src 0 pwl(0 {first7 * vdd} 200n {first7 * vdd} 201n {second7 * vdd} 3.2u {second7 * vdd} 3.201u {first7 * vdd})
+rb0 b0_src b0 1k
+rb1 b1_src b1 1k
+rb2 b2_src b2 1k
+rb3 b3_src b3 1k
+rb4 b4_src b4 1k
+rb5 b5_src b5 1k
+rb6 b6_src b6 1k
+rb7 b7_src b7 1k
+vrange range_src 0 {(gain - 1) * vdd}
 rrange range_src range 1k
 
-nmodel out vref range rise rise rise rise fall rise rise rise vdd 0 dac8model
+nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
 cload out 0 2p
 
 .control
 save v(out)
 tran 2n 6.2u
-wrdata step_model.txt v(out)
+wrdata @label@.txt v(out)
 .endc
 
 .end
