@@ -926,29 +926,47 @@ same ``spec/values.csv`` and SIGNOFF PASS on all three configurations in 1001 s.
 Behavioural model
 -----------------
 
-``model/dac8.va`` is compiled by OpenVAF in ``make``. It holds:
+``model/dac8.va`` is compiled by OpenVAF in ``make``. Its ports are those of dac8_analog with the
+bits in place of the register's outputs: fb and inn are apart so that a loop bench can break the
+buffer loop, and every instance of the converter joins them. It holds:
 
-* the ladder as a code-weighted fraction of vref behind its output resistance, each bit reaching
-  the ladder node through two lags that stand for its distance along the ladder,
-* the gain network (Rtop and Ctop, Rbot in gain 2, the bypass in gain 1),
+* the R-2R ladder as its units, each of resistance rlad with its capacitance cunit split over its
+  two ends, clad more on the output, and each switch's level scaled so that every bit gives its own
+  measured weight of vref,
+* the gain network (Rtop and Ctop, Rbot and the fb node's capacitance in gain 2, the bypass in gain
+  1, and cnet, the network's own capacitance on out),
 * the input pair as two devices in moderate inversion on a common-source node fed by the tail
-  source, whose current sags as the node rises toward vdd, each device leaving saturation as its
-  drain nears the source, and the pair's gate charge on both inputs,
-* the mirror as a diode node with its gate capacitance and its output's channel-length
-  modulation,
+  source, whose current sags as the node rises toward vdd. Each device leaves saturation as its
+  drain nears the source and carries its own channel-length modulation, so the device on v1 hands
+  its drain conductance to the diode's side through the common source,
+* the pair's gate charge: a fixed part to fixed nodes (cgb), a fixed part to the source (cgs), and
+  the channel's charge, which follows the inversion charge at the source for each device's share of
+  the tail current,
+* the mirror as a diode node with its gate capacitance and its output's channel-length modulation,
 * the Miller branch (Cc and Rz) and the second stage's gate-drain capacitance,
 * the second stage in weak inversion against its output source, with its triode factor near vss
   and the channel-length modulation of both devices.
 
-Everything is continuous in time. Every reactive term is written as ``ddt`` of a charge in a
-contribution of its own, because OpenVAF turns a capacitance multiplied onto ``ddt(V)`` into an
-implicit equation that starts from zero. The parameter defaults are the tt values of the model
-bench below, with the systematic offset left out, so that an instance without parameters (the
-logic bench) is a typical converter without offset.
+Every conductance is counted once. The conductance at v1 is the pair device's drain conductance,
+which the open-loop fit finds through the diode node's response to v1, and the mirror's output
+conductance, which the mirror copy gives. Everything is continuous in time, and every reactive
+term is ``ddt`` of a charge in a contribution of its own, because OpenVAF turns a capacitance
+multiplied onto ``ddt(V)`` into an implicit equation that starts from zero. The parameter defaults
+are the tt card of the model bench, with the systematic offset left out, so that an instance
+without parameters (the logic bench) is a typical converter without offset.
+
+Two parts stand in for physics that the model does not carry device by device. The bottom of the
+range uses blended values: gm1, Rz, gm6 and c2 move from their mid-scale fits to their code-16 fits
+with the second stage's triode shape, and stop at 1.31 times that step below the code-16 output
+level (37.5 mV in gain 1 lies there), so the model's small-signal response below code 16 in gain 2
+is an extrapolation. The ladder's units are lumped, half their capacitance at each end, which fits
+each bit's response from dc to 30 MHz within about 1 % rms. The bias core is not modelled, so the
+model holds the tail and output-source currents of the operating point at every instant.
 
 The ``model`` bench (``benches/model.py``) runs at each corner through the corner's header and the
 netlists that sign-off gives it, the extracted buffer_ota and bias_core and the other blocks from
-their schematics. It takes the parameters from these block runs:
+their schematics. It takes every parameter from these block runs, and no step or other event that
+it compares enters a fit:
 
 .. list-table::
    :header-rows: 1
@@ -958,101 +976,91 @@ their schematics. It takes the parameters from these block runs:
      - Parameters
    * - buffer_ota, bias_core and gain_network, loop closed for DC through a large inductor and
        opened for AC, at the input levels of codes 128 and 16 in gain 2
-     - gm1, r1, c1 and cgd6 at v1, the mirror's gmm and cm at d2, gm6, r2 and c2 at out, Rz, by
-       least squares on each node's admittances with the Miller current from Cc and the
-       voltages across it. The gain network's own load is taken off. The input current gives
-       the pair's input capacitance, and the code-16 output conductance the second stage's
-       triode shape.
+     - gm1, the pair's drain conductance, the mirror's gmm and cm from the diode node, c1 and
+       cgd6 at v1, gm6, r2 and c2 at out, Rz, by least squares on each node's admittances with
+       the Miller current from Cc and the voltages across it. The gain network's own load is
+       taken off. The code-16 output conductance gives the second stage's triode shape.
    * - the same with both inputs driven together
      - the common source's capacitance
-   * - a copy of the Miller capacitors, the tail devices and the mirror devices from the netlist
+   * - copies of the Miller capacitors, the tail devices and the mirror devices from the netlist
      - Cc, the tail current against its source-drain voltage, the mirror output against its drain
+   * - a copy of the input pair with the capacitors on its gates, drains held at their mid-scale
+       levels, one input ramped 0.8 V across the pair in 20 us
+     - cgb, cgs and the channel charge, by least squares on both gates' charge
    * - buffer_ota with its second stage cut off, at the output levels of codes 128 and 239
      - the output source's current and its own output conductance
    * - gain_network alone, driven at out in each range
-     - Rtop, Rbot (from the lowest frequency), Ctop, the fb node's capacitance, the bypass
-   * - r2r_ladder with its switches, one copy a bit
-     - output resistance and capacitance, and each bit's delay from its reference
-   * - buffer_ota, bias_core and gain_network in gain 2, input stepped through the ladder's
-       resistance
-     - the share of the input capacitance that couples to the common source and the part of it
-       that a cut-off device keeps, set on a grid so that the model's input node kicks as far as
-       the transistors' at the end of a rising and of a falling step
+     - Rtop, Rbot (from the lowest frequency), Ctop, the fb node's capacitance, cnet, the bypass
+   * - r2r_ladder with its switches, one copy a bit, each fed from its own reference through 100
+       ohm
+     - each bit's weight, the output resistance, and cunit and clad from the bits' responses
+       from dc to 30 MHz
 
-It then runs the gain-2 step from code 16 to 239 and back (loads at 0.2 and 3.2 us, 1 ns edges
-through 1 kohm) on the model and on the transistors (dac8_analog without the register), takes
-each edge's settling time to 2.3 mV of the value at the end of its 3 us window, and prints
-``settle_error_pct``, the worse edge's difference against the transistors. The bench takes
-about 45 s a corner, most of it in the 39 short model runs of the kick grid.
+The bench then compares three steps on the model and on the transistors (dac8_analog without the
+register), each to its next code and back, loads at 0.2 and 3.2 us, with 1 ns edges through
+1 kohm: the specification's gain-2 step from code 16 to 239, the same step in gain 1, and a
+16-code step across the major carry at mid-scale in gain 2 (120 to 136), the size of step that a
+power ramp makes. Each edge's settling time is taken to 2.3 mV of the operating point at its final
+code, the transistors' from the transistors and the model's from the model, and an output still
+outside that band at the end of its 3 us window fails the run. Each step's figure is the worse
+edge's difference against the transistors. The bench also prints the model's own phase margin
+(Tian's method, as in the loop bench, at codes 16, 128 and 239 in both gains) and the DNL of its
+static transfer, from a transient that steps the code every 5 us. It takes about a minute a
+corner, most of it in the three transistor steps.
 
-The figures below are from ``signoff sim signoff/dac8.toml model`` at the five CI corners on
-commit 5ed5255, with the resized buffer. Kicks are the input node's excursion past its final
-value at the end of each edge of the step through the ladder's resistance, where the grid sets the
-model's within 8 %.
+The ``model_static`` bench extracts the same parameters, runs the model's static transfer and the
+transistors' (both gains in one transient at the default tolerances, one code a millisecond), and
+prints the largest difference over codes 16 to 239 in LSB of each gain. No fault aims at it. The
+default tolerances leave up to about 0.04 LSB in the transistors' outputs.
+
+The model's figures at the five CI corners are in the datasheet. ``model_settling`` and
+``model_settling_gain1`` are met at every corner. ``model_settling_carry`` misses at ss_cold and
+stands on ``signoff/pending``. Its falling edge is ill-conditioned as an agreement figure: the
+transistors undershoot the final code by 4.8 mV and the model by 3.1 to 3.5 mV, both outside the
+2.3 mV band, and the time to re-enter the band then hangs on the undershoot's last millivolt. In
+scratch runs of the model at ss_cold, 20 % on any one of Cc, Ctop, c1, cm, cunit or gm6 moved that
+edge's settling time by 20 to 55 %. The three attempts on it are below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 22 20 20
+   :widths: 40 15 15 15 15
 
-   * - Corner
-     - Rise, transistors / model (us)
-     - Fall, transistors / model (us)
-     - settle_error_pct
-     - Kicks, transistors (mV)
-   * - tt
-     - 0.373 / 0.369
-     - 0.320 / 0.362
-     - 13.3
-     - 11.2 and 8.1
-   * - ss_cold
-     - 0.448 / 0.421
-     - 0.445 / 0.463
-     - 6.1
-     - 4.3 and 3.1
-   * - ff_hot
-     - 0.275 / 0.275
-     - 0.300 / 0.280
-     - 6.8
-     - 21.7 and 15.0
-   * - ff_hot_low
-     - 0.299 / 0.292
-     - 0.321 / 0.294
-     - 8.2
-     - 20.4 and 14.1
-   * - fs_hot_low
-     - 0.293 / 0.287
-     - 0.329 / 0.289
-     - 12.1
-     - 22.5 and 15.1
+   * - Attempt (``signoff sim signoff/dac8.toml model --corner ss_cold``; the first two on the
+       working tree before commit ca1eb93, the third on ca1eb93)
+     - gain 2 (%)
+     - gain 1 (%)
+     - carry (%)
+     - phase margin (deg)
+   * - 1: conductances once, gate charge from the charge run, two lags a bit
+     - 9.7
+     - 15.9
+     - 16.3
+     - 72.3
+   * - 2: ladder as its units, cunit and clad from the bits' responses
+     - 9.8
+     - 12.0
+     - 19.0
+     - 72.4
+   * - 3: cnet told apart from Ctop in the network fit
+     - 9.8
+     - 11.3
+     - 16.8
+     - 72.4
 
-Commit a08160a, with the mirror at 80/1, M6 at 720/1 and 2.05 pF of Cc, gave 9.6, 13.9, 5.2, 7.0
-and 12.7 % at the same corners. The model bench run with ``--schematic`` on commit 5ed5255 gave
-39.3 % at tt, 23.3 % at ss_cold and 19.2 % at fs_hot_low, and the same bench on the old buffer
-written as fingers gave 38.7 % at tt. On the schematic the transistors' falling edge settles in
-0.21 to 0.25 us at tt, because it lacks the extracted wiring capacitance, while the model, fitted
-to that schematic, undershoots by about 14 mV at the end of the fall. The row judges the extracted
-core, where it is met, but the model's damping at the bottom of the range after a falling edge
-is a known weakness.
+In attempt 2 the model's ladder node follows the transistors' within 1.5 mV from 10 ns after the
+carry's edge, so the remaining difference lies in the buffer's recovery. A fourth probe, the pair's slope
+factor set to 1.8 so that its large-signal transfer fits the charge run's drain currents at ss_cold
+(rms 0.2 % of the tail current against 0.7 % at 1.3), gave 13.2 % on the carry step but 17.6 % on
+the gain-1 step, and was not kept.
 
-The margin to 15 % is small at tt and fs_hot_low. The settling time to a band of 0.2 % of
-the step is set by the last 10 to 30 mV of each edge, so it moves by several percent for small
-changes in the overshoot at the end of slewing. The way there is in the failures below.
-
-For small steps (bit 0 toggled in gain 2, scratch decks built from the bench's own at ss_cold
-and ff_hot), the model's 10, 50, 90 and 99 % times are within 11 ns of the transistors' at codes
-128 and 239. At code 16 the model is faster, by up to 40 ns at the 99 % point at ss_cold (267
-against 307 ns) and 35 ns at ff_hot. The model's static
-accuracy is weakest at the bottom of the range in gain 1 at fs_hot_low, where ``make
-model-sweep`` gives an endpoint INL well above the transistors' (the datasheet names both), so
-linearity figures in the datasheet come from the transistors and the model gives the transfer
-curve.
-
-The planted fault ``tests/faults/ladder_wire_unit.patch`` types the wire-load estimate on the
-ladder output (in ``cells/dac8.spice``, which the model does not read) in picofarads. The model
-takes its ladder from r2r_ladder and ladder_switch alone and does not see it, while the
-transistors' ladder node then carries 15 pF. In a scratch copy with the patch, ``signoff sim`` gave
-``settle_error_pct`` of 89 to 92 % at the five CI corners. A divider capacitor left out of
-gain_network would not serve, because the model takes its gain network from that block.
+The planted fault ``tests/faults/ladder_series_digits.patch`` types the series unit behind bit 7
+with its digits transposed (131 um for 311 um). The model takes each bit's weight from the ladder,
+so the fault run's parameter card moves (at tt, weight7 0.4156 against 0.4998) and so does the
+model's own DNL: 44.1 LSB at code 128 at tt in a scratch copy with the patch, against 0.037 LSB.
+``tests/faults/ladder_wire_unit.patch`` types the wire-load estimate on the ladder output in
+picofarads. That estimate sits in ``cells/dac8.spice``, which no block run of the model reads, so
+the transistors' ladder node carries 15 pF and the model's does not, and the fault shows that the
+agreement row can fail.
 
 Register checks
 ---------------
@@ -1069,16 +1077,21 @@ The register's own rows run at one corner each, because no transistor corner bea
      - ``benches/logic.py`` runs the register's RTL in Icarus inside ngspice (``d_cosim``) with
        the model's default (typical) parameters, from a seeded stimulus of directed and random
        sequences, and checks the register bit for bit against a reference written in Python and
-       the model's output against code x vref / 256 x gain within 1 LSB at codes 16 to 239, 4 us
-       after the last change. It also runs a reset testbench in Icarus that drives unknown and
-       random inputs and counts unknown or floating outputs in and after reset. A run takes
-       about 8 s. The largest output error is 0.58 LSB, at code 16 in gain 1.
+       the model's output against the model's own static output at that code and range within
+       0.25 LSB at codes 16 to 239, 4 us after the last change. The static output comes from an
+       operating point a code in both ranges, in a run of its own with the cosim deck's supply
+       and reference, so a swapped or stuck bit fails even on an exact model. It also runs a
+       reset testbench in Icarus that drives unknown and random inputs and counts unknown or
+       floating outputs in and after reset. A run takes about 9 s, and the largest output error
+       is below 1e-7 LSB.
    * - ``flow``
      - ``flow/run.py`` runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast
        (ss_n40C_1v60 and ff_n40C_1v95), a 20 ns clock and a 5 % derate, then times the routed
-       layout one corner at a time and runs the router's checker and the antenna check. Port
-       budgets are 5 ns on each side. ``flow/README.md`` has the constraints. A run takes about
-       a minute on two threads.
+       layout one corner at a time and runs the router's checker and the antenna check. Every
+       input port but the clock must have a timed max and min path from it, and every output a
+       timed path to it, at both corners, or the run fails and names the port. Port budgets are
+       5 ns on each side. ``flow/README.md`` has the constraints. A run takes about a minute on
+       two threads.
 
 Failures and fixes
 ------------------
@@ -1274,7 +1287,41 @@ Logic bench held to the converter's static error
    bias the conductances) and at codes 16 to 18 in gain 1 (0.55 LSB). Fix: the divider's
    conductances from the lowest frequency (ratio 1.9990), the offset left out of the defaults,
    and a tolerance of 1 LSB, the specification's INL limit, since the register itself is checked
-   bit for bit.
+   bit for bit. That tolerance let a swapped b0 and b1 through wherever the model's own error was
+   small, so the output is now judged against the model's static output within 0.25 LSB.
+
+Gate charge set on the step it was judged on
+   The kick grid above set the pair's charge split on the gain-2 step that ``model_settling``
+   compares. With CI's cards of commit 81f78ac the same step in gain 1 missed 15 % at tt (17.0 %)
+   and fs_hot_low (20.6 %). The grid's charge form took a share of cgs times the gate-source
+   voltage, so a device that cut off released about 0.7 V of charge instead of its channel's.
+   Fix: the gate charge from a charge run of the pair (cgb, cgs and the channel's charge, which
+   follows the inversion charge at the source), fitted within 0.4 % of its span at every corner.
+
+Mirror conductance counted twice
+   The fitted r1 was the whole conductance at v1, and the model added the mirror's own slope on
+   top, 1.71 to 1.76 times the fitted value. Fix: the open-loop fit takes the pair device's drain
+   conductance from the diode node's response to v1 (0.55 uS at tt, code 128) and leaves the rest
+   at v1 (3.23 uS), which matches the mirror copy's own slope (3.22 uS). The model carries each
+   with its own device. The model's open-loop gain at tt then follows the transistors' within
+   0.4 dB to 8 MHz, where the old fit lost 17 degrees of phase at 16 MHz.
+
+Network capacitance taken for Ctop
+   The network fit put every capacitive current drawn at out into Ctop, including the out end of
+   Rtop's body. Its gain-2 residual reached 13 to 16 %, Ctop came out 354 fF against 300 fF at
+   tt, and the gain-1 fit pushed the bypass to 300 ohm. Fix: cnet, a shunt on out, fitted beside
+   Ctop (26 fF at tt, about half of a ladder unit's capacitance). The residual fell below 1e-5,
+   and the bypass came out at 388 ohm with a residual of 0.3 %.
+
+Model transfer from operating points
+   A sweep of operating points over codes 16 to 239 found false solutions at some codes at
+   ss_cold and fs_hot_low (a DNL of 18,493 LSB). Fix: the model's static transfer from a
+   transient that steps the code every 5 us, each code starting from the last one's solution.
+
+Negative gate-source charge at fs_hot_low
+   The first charge fit gave cgs = -4.1 fF at fs_hot_low, where the channel's charge holds the
+   whole gate-source part. Fix: a capacitance that comes out negative is held at zero and the rest
+   fitted again.
 
 Icarus ahead of the analog time
    With ngspice's default maximum step the register in ``d_cosim`` ran ahead of the analog time,

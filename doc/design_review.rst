@@ -246,6 +246,57 @@ with its own decks re-run under mismatch, at other seeds and cold at the high su
        one's solution. 15 to 23 s a run against 28 to 93 s, the figures within 1e-7 LSB of the
        DC sweep's.
      - CI's time in the README and the design notes
+   * - SR6
+     - The model was compared only on the step that its gate-charge grid was calibrated on. With
+       CI's parameter cards the same step in gain 1 missed 15 % at tt (17.0 %) and fs_hot_low
+       (20.6 %), and ``make model-sweep`` gave an INL of 2.32 LSB at fs_hot_low in gain 1 against
+       0.80 on transistors.
+     - serious
+     - The grid is gone. The gate charge comes from a charge run of the pair, the ladder's
+       dynamics and bit weights from the ladder's own runs, and the network's capacitance on out
+       is told apart from Ctop. The model is compared on steps that no fit uses, and its static
+       transfer against the transistors'.
+     - ``model_settling_gain1`` and ``model_settling_carry`` rows, the ``model_static`` stretch
+       row (design target 0.5 LSB)
+   * - SR7
+     - The mirror's output conductance was counted twice at v1, 1.71 to 1.76 times the fitted
+       conductance, because the fitted r1 already held it. With r1 corrected alone, ss_cold read
+       15.3 %.
+     - serious
+     - The open-loop fit separates the pair's drain conductance, which reaches the diode side
+       through the common source, from the rest at v1. The rest matches the mirror copy's own
+       slope within 4 % at every corner, so the model carries the mirror's part with the mirror
+       and the pair's with the pair, each once. ``model_settling`` is met at every corner.
+     - pytest of the open-loop fit; ``model_settling`` row
+   * - SR8
+     - The model fault changed only a wire load in ``cells/dac8.spice``, which no block run of
+       the model reads, so the model's parameters and figures did not move.
+     - medium
+     - The model takes each bit's weight from the ladder. ``ladder_series_digits`` types the
+       series unit behind bit 7 with its digits transposed, which moves the weights in the
+       parameter card and the model's own DNL. ``ladder_wire_unit`` stays, aimed at the
+       agreement row.
+     - ``model_dnl`` row and its ``[[fault]]``
+   * - SR9
+     - The logic bench allowed 1 LSB against the ideal code, so a swapped LSB was caught only
+       through the model's own static error.
+     - low
+     - Each output is judged against the model's static output at its code and range, from an
+       operating point a code, within 0.25 LSB.
+     - pytest with b0 and b1 swapped
+   * - SR10
+     - An input with no input delay passed the flow's untimed-path guard.
+     - low
+     - Every input port but the clock must have a timed max and min path at both corners, and
+       every output a timed path to it.
+     - pytest with the input delay of ``load`` taken out of a copy of the SDC
+   * - SR11
+     - A model step that never settled counted as agreeing, because the band was taken about
+       the waveform's own last value.
+     - low
+     - Each step is judged against the operating point at its final code, and an output still
+       outside the band at the end of its window fails the run.
+     - pytest of the settling measure with a flat waveform
 
 Findings covered by the model, the register checks and the flow
 ---------------------------------------------------------------
@@ -261,8 +312,8 @@ had no review of their own. They cover these findings:
      - How these parts cover it
    * - DR7
      - Records too long for CI run on the model: ``make model-sweep`` runs all 256 codes in both
-       gains at every corner of a model run. The model bench itself stays at about 45 s a corner,
-       and CI's total time with it, the logic bench and the flow is in the README.
+       gains at every corner of a model run. The model bench takes about a minute a corner and its
+       static comparison a little more, and CI's total time is in the README.
    * - DR11
      - The logic bench loads codes 0 to 255 but judges the model's output only at codes 16 to
        239, 4 us after each change. The reset test counts unknown outputs in and after reset, and
@@ -270,5 +321,5 @@ had no review of their own. They cover these findings:
    * - CR1
      - The model carries the pair's drain room at the bottom of the range, with the common
        source's offset taken at codes 16 and 128, so its falling edge at fs_hot_low follows the
-       transistors' (``model_settling`` row). Its static error there is larger than the
-       transistors', as the design notes say.
+       transistors' (``model_settling`` row), and its static output stays within the
+       ``model_static`` design target there.

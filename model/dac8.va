@@ -19,72 +19,72 @@ module dac8(out, fb, inn, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss)
 
     // ladder
     parameter real rlad = 71.95k from (0:inf);
-    parameter real cunit = 53f from [0:inf);
-    parameter real clad = 15f from [0:inf);
-    parameter real weight0 = 3.906m;
-    parameter real weight1 = 7.812m;
-    parameter real weight2 = 15.62m;
-    parameter real weight3 = 31.25m;
+    parameter real cunit = 45.12f from [0:inf);
+    parameter real clad = 13.78f from [0:inf);
+    parameter real weight0 = 3.91m;
+    parameter real weight1 = 7.817m;
+    parameter real weight2 = 15.63m;
+    parameter real weight3 = 31.26m;
     parameter real weight4 = 62.5m;
     parameter real weight5 = 125m;
-    parameter real weight6 = 250m;
-    parameter real weight7 = 500m;
+    parameter real weight6 = 249.9m;
+    parameter real weight7 = 499.8m;
 
     // gain network
     parameter real rtop = 71.9k from (0:inf);
     parameter real rbot = 71.98k from (0:inf);
-    parameter real rbypass = 300 from (0:inf);
-    parameter real ctop = 300f from [0:inf);
-    parameter real cfb = 55f from [0:inf);
-    parameter real cnet = 26f from [0:inf);
+    parameter real rbypass = 388.5 from (0:inf);
+    parameter real ctop = 300.1f from [0:inf);
+    parameter real cfb = 55.02f from [0:inf);
+    parameter real cnet = 26.38f from [0:inf);
 
     // input pair and first stage, at mid-scale and at the bottom of the range
-    parameter real cgs = 15f from [0:inf);
-    parameter real cgb = 232f from [0:inf);
-    parameter real qch = 18f from [0:inf);
+    parameter real cgs = 14.98f from [0:inf);
+    parameter real cgb = 232.2f from [0:inf);
+    parameter real qch = 18.04f from [0:inf);
     parameter real vos = 0;
     parameter real itail = 20.59u from (0:inf);
-    parameter real ic = 2.86 from (0:inf);
+    parameter real ic = 2.803 from (0:inf);
     parameter real npair = 1.3 from (0:inf);
-    parameter real ctail = 273.6f from [0:inf);
-    parameter real vsd_ref = 788.2m from (0:inf);
+    parameter real ctail = 276.2f from [0:inf);
+    parameter real vsd_ref = 788.3m from (0:inf);
     parameter real lambda_tail = 150.6m from [0:inf);
     parameter real vsat_tail = 108.4m from (0:inf);
-    parameter real vsg_offset = 712.8m;
-    parameter real vsg_slope = -159.1m;
-    parameter real vsrc_mid = 299m;
-    parameter real vsat_pair = 84.41m from (0:inf);
-    parameter real d2q = 443.5m;
-    parameter real gm1 = 147.7u from (0:inf);
-    parameter real gm1_low = 153.6u from (0:inf);
-    parameter real lambda_pair = 55m from [0:inf);
-    parameter real c1 = 5.2p from [0:inf);
-    parameter real v1q = 416.4m from (0:inf);
-    parameter real vtm = 41.28m from (0:inf);
-    parameter real cm = 1.519p from [0:inf);
+    parameter real vsg_offset = 712.4m;
+    parameter real vsg_slope = -158.8m;
+    parameter real vsrc_mid = 299.2m;
+    parameter real vsat_pair = 83.99m from (0:inf);
+    parameter real d2q = 408.7m;
+    parameter real gm1 = 148.6u from (0:inf);
+    parameter real gm1_low = 156.1u from (0:inf);
+    parameter real lambda_pair = 53.65m from [0:inf);
+    parameter real c1 = 5.202p from [0:inf);
+    parameter real v1q = 387.6m from (0:inf);
+    parameter real vtm = 40.78m from (0:inf);
+    parameter real cm = 2.235p from [0:inf);
     parameter real vsatm = 50m from (0:inf);
-    parameter real clmm = 338.6m;
+    parameter real clmm = 313m;
 
     // miller branch
-    parameter real cc = 2.169p from (0:inf);
-    parameter real cgd6 = 153.1f;
-    parameter real rz = 5.114k from [0:inf);
-    parameter real rz_low = 5.459k from [0:inf);
+    parameter real cc = 2.643p from (0:inf);
+    parameter real cgd6 = 324.1f;
+    parameter real rz = 5.067k from [0:inf);
+    parameter real rz_low = 5.408k from [0:inf);
 
     // second stage and output node
     parameter real i7 = 54.63u from (0:inf);
     parameter real clm7 = 141.7m;
-    parameter real gm6 = 1.408m from (0:inf);
-    parameter real gm6_low = 1.423m from (0:inf);
-    parameter real r2 = 35.46k from (0:inf);
-    parameter real vmid = 598m;
-    parameter real c2 = 1.172p from [0:inf);
-    parameter real c2_low = 860.2f from [0:inf);
-    parameter real vsat6 = 35.98m from (0:inf);
+    parameter real gm6 = 1.482m from (0:inf);
+    parameter real gm6_low = 1.502m from (0:inf);
+    parameter real r2 = 33.36k from (0:inf);
+    parameter real vmid = 598.5m;
+    parameter real c2 = 1.619p from [0:inf);
+    parameter real c2_low = 1.406p from [0:inf);
+    parameter real vsat6 = 34.95m from (0:inf);
     parameter real vsat7 = 100m from (0:inf);
 
     // output level of the bottom-of-range parameters
-    parameter real vlow = 74.13m from (0:inf);
+    parameter real vlow = 74.57m from (0:inf);
 
     // logic threshold width
     parameter real vlogic = 20m from (0:inf);

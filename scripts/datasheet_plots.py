@@ -16,6 +16,8 @@ import model_sweep  # noqa: E402
 
 TYPICAL = "tt"
 SLOW = "ss_cold"
+# the specification's step in the model bench: codes 16 to 239 in gain 2
+STEP = "step_16_239_2"
 GAINS = (1, 2)
 LOOP_CODES = (16, 128, 239)
 PLOTTED_CODE = 128
@@ -269,7 +271,7 @@ def load_step(folder):
     steps = {}
     for corner, run in zip((TYPICAL, SLOW), runs):
         for name in ("transistors", "model"):
-            time, (value,) = read_waveforms(run / f"step_{name}.txt", 1)
+            time, (value,) = read_waveforms(run / f"{STEP}_{name}.txt", 1)
             steps[(corner, name)] = (time, value)
     caption = (f"Transistors ({netlist_of(runs)}) and Verilog-A model; "
                f"model bench runs in {shown(folder)}")

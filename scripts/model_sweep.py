@@ -80,7 +80,7 @@ def deck(corner, gain, header, card):
         "vcode code 0 0",
         *bits,
         "",
-        "nmodel out vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model",
+        "nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model",
         "",
         ".options reltol=1e-6",
         "",

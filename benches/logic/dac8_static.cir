@@ -12,7 +12,7 @@ vb5 b5 0 0
 vb6 b6 0 0
 vb7 b7 0 0
 
-N1 out vref range_a b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
+N1 out fb fb vref range_a b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
 .model dac8model dac8
 
 .control
