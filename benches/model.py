@@ -117,6 +117,9 @@ def fit_network(freq, fb2, current2, fb1, current1, high=FIT_HIGH):
     top1 = (1 - fb1) * (gtop + s * ctop) + s * cnet
     (gbypass,) = _least_squares([1 - fb1], current1 - top1)
     params = dict(rtop=1 / gtop, ctop=ctop, rbot=1 / gbot, cfb=cfb, cnet=cnet, rbypass=1 / gbypass)
+    # a capacitance that is zero comes back as rounding noise of either sign
+    cnet = 0.0 if abs(cnet) < 1e-9 * ctop else cnet
+    params["cnet"] = cnet
     if min(gtop, gbot, gbypass) <= 0 or min(ctop, cfb, cnet) < 0:
         raise ValueError(f"network fit gave a non-physical value: {params}")
     return params
@@ -162,11 +165,21 @@ def fit_buffer(freq, v1, cz, out, d2, cc, load=LOAD, extra=None, low=FIT_LOW, hi
     gm6, g2, cout = _least_squares([v1, out, s * out],
                                    miller - extra * out - s * cgd6 * (out - v1))
     rz = float(np.median(((v1 - cz) / miller).real))
-    params = dict(gm1=gm1, gds=0.5 * gm1 * drain, gv1=gv1, c1=c1, cgd6=cgd6, gmm=0.5 * gm1 * diode,
+    # a drain conductance that is zero comes back as rounding noise of either sign
+    gds = 0.5 * gm1 * drain
+    gds = 0.0 if abs(gds) < 1e-9 * abs(gv1) else gds
+    params = dict(gm1=gm1, gds=gds, gv1=gv1, c1=c1, cgd6=cgd6, gmm=0.5 * gm1 * diode,
                   cm=0.5 * gm1 * charge, gm6=gm6, r2=1 / g2, c2=cout - load, rz=rz, cc=cc)
     if min(gm1, gv1, params["gmm"], params["cm"], gm6, g2, rz) <= 0 or params["gds"] < 0:
         raise ValueError(f"open-loop fit gave a non-physical value: {params}")
     return params
+
+
+def pair_modulation(gds, itail):
+    """Channel-length modulation of a pair device from the fit's gds. A change of v1 moves the
+    common source so that the tail's current stays, and half of the v1 device's own drain
+    conductance lambda x itail / 2 reaches the diode's side, so gds is half of it."""
+    return 2 * gds / (0.5 * itail)
 
 
 def thermal_voltage(celsius):
@@ -308,7 +321,7 @@ def ladder_response(freq, rlad, cunit, clad):
 
 def fit_ladder_charge(freq, responses, rlad, high=LADDER_BITS_HIGH):
     """Unit capacitance and the extra capacitance on lad that fit each bit's response at lad,
-    with each bit fed alone. A coarse grid, then two finer ones about its best point."""
+    with each bit fed alone. A coarse grid, then a simplex search from its best point."""
     freq = np.asarray(freq, dtype=float)
     responses = np.asarray(responses, dtype=complex)
     if responses.shape != (len(freq), 8) or not np.all(np.isfinite(responses)):
@@ -323,13 +336,42 @@ def fit_ladder_charge(freq, responses, rlad, high=LADDER_BITS_HIGH):
         return float(np.sqrt(np.mean(np.abs(found - measured) ** 2)))
 
     units, extras = np.geomspace(5e-15, 500e-15, 25), np.geomspace(0.5e-15, 500e-15, 25)
-    for _ in range(3):
-        best = min((misfit(cunit, clad), cunit, clad) for cunit in units for clad in extras)
-        units = best[1] * np.geomspace(0.8, 1.25, 11)
-        extras = best[2] * np.geomspace(0.7, 1.4, 11)
-    if best[0] > 0.05:
-        raise ValueError(f"no ladder capacitance fits the bit responses within 5 % ({best[0]:.3g})")
-    return dict(cunit=best[1], clad=best[2], ladder_misfit=best[0])
+    _, cunit, clad = min((misfit(cunit, clad), cunit, clad) for cunit in units for clad in extras)
+
+    # nelder-mead on the logarithms from the grid's best point
+    def cost(point):
+        return misfit(*np.exp(point))
+
+    simplex = np.log([[cunit, clad], [1.2 * cunit, clad], [cunit, 1.2 * clad]])
+    costs = np.array([cost(point) for point in simplex])
+    for _ in range(200):
+        order = np.argsort(costs)
+        simplex, costs = simplex[order], costs[order]
+        if np.max(np.abs(simplex[1:] - simplex[0])) < 1e-5:
+            break
+        centre = simplex[:2].mean(axis=0)
+        reflected = centre + (centre - simplex[2])
+        reflected_cost = cost(reflected)
+        if reflected_cost < costs[0]:
+            expanded = centre + 2 * (centre - simplex[2])
+            expanded_cost = cost(expanded)
+            simplex[2], costs[2] = ((expanded, expanded_cost) if expanded_cost < reflected_cost
+                                    else (reflected, reflected_cost))
+        elif reflected_cost < costs[1]:
+            simplex[2], costs[2] = reflected, reflected_cost
+        else:
+            contracted = centre + 0.5 * (simplex[2] - centre)
+            contracted_cost = cost(contracted)
+            if contracted_cost < costs[2]:
+                simplex[2], costs[2] = contracted, contracted_cost
+            else:
+                simplex[1:] = simplex[0] + 0.5 * (simplex[1:] - simplex[0])
+                costs[1:] = [cost(point) for point in simplex[1:]]
+    best = int(np.argmin(costs))
+    cunit, clad = np.exp(simplex[best])
+    if costs[best] > 0.05:
+        raise ValueError(f"no ladder capacitance fits the bit responses within 5 % ({costs[best]:.3g})")
+    return dict(cunit=float(cunit), clad=float(clad), ladder_misfit=float(costs[best]))
 
 
 def read_figures(text, names):
@@ -664,7 +706,7 @@ def extract(workdir, header, netlist):
     params["vsat_pair"] = 0.5 * pair_saturation(params["ic"], thermal_voltage(
         float(os.environ["SIGNOFF_TEMP"])))
     params["vtm"] = 0.5 * params["itail"] / params.pop("gmm")
-    params["lambda_pair"] = params["gds"] / (0.5 * params["itail"])
+    params["lambda_pair"] = pair_modulation(params["gds"], params["itail"])
 
     # gate charge from a slow ramp of one input across the pair, its drains held where they
     # sit at mid-scale
@@ -802,8 +844,8 @@ def main():
 
     print("* " + card)
     print(f"* conductance at v1 besides the pair: open-loop fit {params['gv1'] * 1e6:.3f} uS, "
-          f"mirror copy {params['clmm'] * 0.5 * params['itail'] * 1e6:.3f} uS; pair drain "
-          f"{params['gds'] * 1e6:.3f} uS at code 128, {params['gds_low'] * 1e6:.3f} uS at code 16")
+          f"mirror copy {params['clmm'] * 0.5 * params['itail'] * 1e6:.3f} uS; pair device's drain "
+          f"{2 * params['gds'] * 1e6:.3f} uS at code 128, {2 * params['gds_low'] * 1e6:.3f} uS at code 16")
     print(f"* gate charge fit misfit {100 * params['charge_misfit']:.2f} % of its span, ladder bit "
           f"responses {100 * params['ladder_misfit']:.2f} % rms")
     for name, first, second, gain, (transistors, model) in events:

@@ -317,17 +317,17 @@ Model
 ``model/dac8.va`` is the converter in Verilog-A for OpenVAF (``make`` compiles it to
 ``build/model/dac8.osdi``). In ngspice it is loaded with ``pre_osdi`` and placed as::
 
-    N1 out vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd vss dac8model
+    N1 out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd vss dac8model
     .model dac8model dac8
 
-The code bits and the range are analog levels judged against vdd / 2, so the register is not
-part of the model. The parameters default to the typical converter without its offset. The
-``model`` bench writes the parameters of each corner to ``parameters.spice`` in its run folder,
-and ``make model-sweep`` runs all 256 codes in both gains at every corner from them. The model is
-continuous in time. It follows the transistors' settling within the specification's 15 % at every
-corner. Its static accuracy is weakest at the bottom of the range in gain 1 at fs_hot_low, where
-its endpoint INL is 1.30 LSB against the transistors' 0.41 LSB, so the linearity figures
-above come from the transistors.
+fb and inn (the third pin) are apart so that a loop bench can break the buffer loop, and a
+converter joins them. The code bits and the range are analog levels judged against vdd / 2, so the
+register is not part of the model. The parameters default to the typical converter without its
+offset. The ``model`` bench writes the parameters of each corner to ``parameters.spice`` in its
+run folder, and ``make model-sweep`` runs all 256 codes in both gains at every corner from them.
+The model is continuous in time.
+
+@MODEL_TABLE@
 
 Typical characteristics
 -----------------------

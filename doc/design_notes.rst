@@ -1013,30 +1013,31 @@ transistors' (both gains in one transient at the default tolerances, one code a 
 prints the largest difference over codes 16 to 239 in LSB of each gain. No fault aims at it. The
 default tolerances leave up to about 0.04 LSB in the transistors' outputs.
 
-The model's figures at the five CI corners are in the datasheet. ``model_settling`` and
-``model_settling_gain1`` are met at every corner. ``model_settling_carry`` misses at ss_cold and
-stands on ``signoff/pending``. Its falling edge is ill-conditioned as an agreement figure: the
-transistors undershoot the final code by 4.8 mV and the model by 3.1 to 3.5 mV, both outside the
-2.3 mV band, and the time to re-enter the band then hangs on the undershoot's last millivolt. In
-scratch runs of the model at ss_cold, 20 % on any one of Cc, Ctop, c1, cm, cunit or gm6 moved that
-edge's settling time by 20 to 55 %. The three attempts on it are below.
+The model's figures at the five CI corners are in the datasheet, and every agreement row is met.
+The carry step's falling edge is the least well conditioned of them: the transistors undershoot
+the final code by 4.8 mV at ss_cold and the model by 3 to 4 mV, both outside the 2.3 mV band, and
+the time to re-enter the band then hangs on the undershoot's last millivolt. In scratch runs of
+the model at ss_cold, 20 % on any one of Cc, Ctop, c1, cm, the ladder's unit capacitance or gm6
+moved that edge's settling time by 20 to 55 %. It missed at ss_cold on the first three cuts, and
+met on the fourth:
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Attempt (``signoff sim signoff/dac8.toml model --corner ss_cold``; the first two on the
+   * - Cut (``signoff sim signoff/dac8.toml model --corner ss_cold``; the first two on the
        working tree before commit ca1eb93, the third on ca1eb93)
      - gain 2 (%)
      - gain 1 (%)
      - carry (%)
      - phase margin (deg)
-   * - 1: conductances once, gate charge from the charge run, two lags a bit
+   * - 1: conductances split by the open-loop fit, gate charge from the charge run, two lags a
+       bit for the ladder
      - 9.7
      - 15.9
      - 16.3
      - 72.3
-   * - 2: ladder as its units, cunit and clad from the bits' responses
+   * - 2: ladder as its units, cunit and clad from the bits' responses on a grid
      - 9.8
      - 12.0
      - 19.0
@@ -1046,12 +1047,21 @@ edge's settling time by 20 to 55 %. The three attempts on it are below.
      - 11.3
      - 16.8
      - 72.4
+   * - 4: the pair's drain conductance counted in full (cuts 1 to 3 carried half of it), and
+       the ladder's capacitances from a simplex search
+     - 9.3
+     - 12.4
+     - 12.6
+     - 72.3
 
-In attempt 2 the model's ladder node follows the transistors' within 1.5 mV from 10 ns after the
-carry's edge, so the remaining difference lies in the buffer's recovery. A fourth probe, the pair's slope
-factor set to 1.8 so that its large-signal transfer fits the charge run's drain currents at ss_cold
-(rms 0.2 % of the tail current against 0.7 % at 1.3), gave 13.2 % on the carry step but 17.6 % on
-the gain-1 step, and was not kept.
+In cut 2 the model's ladder node follows the transistors' within 1.5 mV from 10 ns after the
+carry's edge, so the remaining difference lies in the buffer's recovery. A probe between cuts 3
+and 4, the pair's slope factor set to 1.8 so that its large-signal transfer fits the charge run's
+drain currents at ss_cold (rms 0.2 % of the tail current against 0.7 % at 1.3), gave 13.2 % on the
+carry step but 17.6 % on the gain-1 step, and was not kept. Cuts 1 to 3 carried half of the pair
+device's drain conductance: the fit's gds is the part of it that reaches the diode's side, which
+is half, and the model's channel-length modulation had been set from gds alone. A test of the
+model's first-stage gain against the fit's structure found it.
 
 The planted fault ``tests/faults/ladder_series_digits.patch`` types the series unit behind bit 7
 with its digits transposed (131 um for 311 um). The model takes each bit's weight from the ladder,
@@ -1301,10 +1311,14 @@ Gate charge set on the step it was judged on
 Mirror conductance counted twice
    The fitted r1 was the whole conductance at v1, and the model added the mirror's own slope on
    top, 1.71 to 1.76 times the fitted value. Fix: the open-loop fit takes the pair device's drain
-   conductance from the diode node's response to v1 (0.55 uS at tt, code 128) and leaves the rest
-   at v1 (3.23 uS), which matches the mirror copy's own slope (3.22 uS). The model carries each
-   with its own device. The model's open-loop gain at tt then follows the transistors' within
-   0.4 dB to 8 MHz, where the old fit lost 17 degrees of phase at 16 MHz.
+   conductance from the diode node's response to v1 (1.1 uS at tt, code 128, half of which
+   reaches the diode's side through the common source) and leaves the rest at v1 (3.23 uS), which
+   matches the mirror copy's own slope (3.22 uS). The model carries each with its own device. In a
+   scratch open-loop copy of the model (fb and the inverting input apart) on the first cut, the
+   model's open-loop gain at tt followed the transistors' within 0.4 dB to 8 MHz, where the old
+   fit lost 17 degrees of phase at 16 MHz. The first cuts set the pair's channel-length
+   modulation from the half that reaches the diode's side, so they carried half of it, which a
+   test of the model's first-stage gain found (the cuts below).
 
 Network capacitance taken for Ctop
    The network fit put every capacitive current drawn at out into Ctop, including the out end of

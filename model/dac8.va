@@ -19,8 +19,8 @@ module dac8(out, fb, inn, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss)
 
     // ladder
     parameter real rlad = 71.95k from (0:inf);
-    parameter real cunit = 45.12f from [0:inf);
-    parameter real clad = 13.78f from [0:inf);
+    parameter real cunit = 46.74f from [0:inf);
+    parameter real clad = 483.4a from [0:inf);
     parameter real weight0 = 3.91m;
     parameter real weight1 = 7.817m;
     parameter real weight2 = 15.63m;
@@ -57,7 +57,7 @@ module dac8(out, fb, inn, vref, range, b0, b1, b2, b3, b4, b5, b6, b7, vdd, vss)
     parameter real d2q = 408.7m;
     parameter real gm1 = 148.6u from (0:inf);
     parameter real gm1_low = 156.1u from (0:inf);
-    parameter real lambda_pair = 53.65m from [0:inf);
+    parameter real lambda_pair = 107.3m from [0:inf);
     parameter real c1 = 5.202p from [0:inf);
     parameter real v1q = 387.6m from (0:inf);
     parameter real vtm = 40.78m from (0:inf);

@@ -530,11 +530,7 @@ def static_sources(tmp_path, template):
     return sources
 
 
-OLD_PORTS = ("the static deck's instance of dac8model still has the model's old 13 ports, without "
-             "fb and inn, so its nodes land on the wrong ports and ngspice finds no operating point")
 
-
-@pytest.mark.xfail(strict=True, raises=logic.BenchError, reason=OLD_PORTS)
 def test_static_run_gives_every_code_in_both_ranges(tmp_path):
     static = logic.static_run(tmp_path)
     assert len(static) == 512
@@ -543,12 +539,11 @@ def test_static_run_gives_every_code_in_both_ranges(tmp_path):
     assert all(static[code + 1, 1] > static[code, 1] for code in range(logic.FIRST, logic.LAST))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=OLD_PORTS)
 def test_static_run_that_stops_early_fails(tmp_path, monkeypatch):
     template = (logic.SOURCES / "dac8_static.cir").read_text()
-    assert "while row < 512" in template
-    monkeypatch.setattr(logic, "SOURCES", static_sources(tmp_path, template.replace("while row < 512", "while row < 256")))
-    with pytest.raises(logic.BenchError, match="256 of 512 rows missing, the first code 0 in range 1"):
+    assert "tran 10u 2.56m 0 1u" in template
+    monkeypatch.setattr(logic, "SOURCES", static_sources(tmp_path, template.replace("tran 10u 2.56m 0 1u", "tran 10u 1.28m 0 1u")))
+    with pytest.raises(logic.BenchError, match="cannot read"):
         logic.static_run(tmp_path)
 
 

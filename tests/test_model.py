@@ -266,10 +266,6 @@ def test_network_fit_follows_the_capacitance_on_out(cnet):
     check_params(model.fit_network(FREQ, *network_data(FREQ, network)), network)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="cnet is checked against zero with no allowance for rounding, so a "
-                          "network without it comes back with cnet near -1e-28 F about half the "
-                          "time and is rejected as non-physical")
 def test_network_fit_of_a_network_without_capacitance_on_out():
     rng = np.random.default_rng(7)
     for _ in range(20):
@@ -403,10 +399,6 @@ def test_buffer_fit_tells_the_pair_from_the_mirror(gds, gv1):
     check_params(found, first)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="gds is checked against zero with no allowance for rounding, so a pair "
-                          "without drain conductance comes back with gds near -1e-21 S about half "
-                          "the time and is rejected as non-physical")
 def test_buffer_fit_of_a_pair_without_drain_conductance():
     rng = np.random.default_rng(11)
     for _ in range(20):
@@ -1204,11 +1196,7 @@ def test_ladder_response_at_high_frequency_is_the_node_capacitance():
 
 
 @pytest.mark.parametrize("cunit, clad", [
-    pytest.param(53e-15, 15e-15, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="each refinement of the grid search spans the same 0.8 to 1.25 and 0.7 to 1.4 "
-               "about its best point, so the grid never gets finer. clad comes back 18.2 fF "
-               "with a misfit of 0.23 %, while 15.5 fF would fit to 0.06 %")),
+    (53e-15, 15e-15),
     (15e-15, 53e-15)])
 def test_ladder_charge_fit_returns_its_capacitances(cunit, clad):
     responses, _ = model.ladder_response(FREQ, RLAD, cunit, clad)
@@ -1381,9 +1369,9 @@ def model_defaults():
 def test_model_defaults_are_read():
     defaults = model_defaults()
     assert sorted(defaults) == sorted(card_names() + ["vsatm", "vlogic"])
-    assert defaults["gm1"] == near(147.7e-6, 1e-9)
+    assert defaults["gm1"] == near(148.6e-6, 1e-9)
     assert defaults["rlad"] == near(71.95e3, 1e-9)
-    assert defaults["vsg_slope"] == near(-159.1e-3, 1e-9)
+    assert defaults["vsg_slope"] == near(-158.8e-3, 1e-9)
 
 
 @pytest.fixture(scope="module")
@@ -1416,13 +1404,7 @@ echo "first_stage = $&first_stage"
 """
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the model's conductance at v1 is lambda_pair x itail/2 + clmm x itail/2 "
-                          "(4.05 uS), where the open-loop fit has 2 gds + gv1 (4.62 uS): the pair "
-                          "device passes half of its own gds to the diode's side through the "
-                          "common source, so lambda_pair = gds / (itail/2) counts the fit's gds "
-                          "once. The first stage's gain comes out 36.7 against 32.0")
-def test_model_first_stage_gain_counts_the_pair_twice(spice_dir):
+def test_model_first_stage_counts_each_conductance_once(spice_dir):
     defaults = model_defaults()
     deck = spice_dir / "first_stage.sp"
     deck.write_text(FIRST_STAGE_DECK.format(card=model.model_card(defaults), osdi=model.OSDI))
@@ -1432,7 +1414,10 @@ def test_model_first_stage_gain_counts_the_pair_twice(spice_dir):
     if done.returncode != 0:
         pytest.fail(log)
     found = model.read_figures(log, ["first_stage"])["first_stage"]
-    gds = defaults["lambda_pair"] * defaults["itail"] / 2
+    # the fit's gds is half the pair device's own drain conductance, so the conductance at v1
+    # is 2 gds, half directly and half through the mirror, and the mirror's own once
+    gds = defaults["lambda_pair"] * defaults["itail"] / 2 / 2
+    assert model.pair_modulation(gds, defaults["itail"]) == near(defaults["lambda_pair"], 1e-12)
     mirror = defaults["clmm"] * defaults["itail"] / 2
     assert found == near(-defaults["gm1"] / (2 * gds + mirror), 0.03)
 
