@@ -19,15 +19,24 @@ FIT_LOW, FIT_HIGH = 1e3, 20e6
 LADDER_HIGH = 3e6
 LADDER_BITS_HIGH = 30e6
 
-# step deck timing: the second code loads at 0.2 us, the first again at 3.2 us, and the run
-# ends at 6.2 us
-EDGES = ((0.2e-6, 3.2e-6), (3.2e-6, 6.2e-6))
+# step deck timing: the second code loads at 0.2 us, the first again one hold later, and the
+# run ends after a second hold
+START = 0.2e-6
+HOLD = 3e-6
 
-# steps on the model and the transistors: (figure, first code, second code, gain). the first
-# is the specification's; no fit or calibration uses any of them
-EVENTS = (("settle_error_pct", 16, 239, 2),
-          ("settle_error_gain1_pct", 16, 239, 1),
-          ("settle_error_carry_pct", 120, 136, 2))
+
+def edges(hold=HOLD):
+    return ((START, START + hold), (START + hold, START + 2 * hold))
+
+
+EDGES = edges()
+
+# steps on the model and the transistors: (figure, first code, second code, gain, hold). the
+# first is the specification's; no fit or calibration uses any of them. the hold is long enough
+# for a ladder node that carries 15 pF to settle, so that such a fault still gives a figure
+EVENTS = (("settle_error_pct", 16, 239, 2, 8e-6),
+          ("settle_error_gain1_pct", 16, 239, 1, 8e-6),
+          ("settle_error_carry_pct", 120, 136, 2, 8e-6))
 
 # loop gain of the model at these codes in both gains
 LOOP_CODES = (16, 128, 239)
@@ -742,7 +751,7 @@ def bit_levels(prefix, code):
 
 def targets(workdir, header, netlist, card):
     """Output operating points of the transistors and of the model at each step's two codes."""
-    points = sorted({(code, gain) for _, first, second, gain in EVENTS for code in (first, second)})
+    points = sorted({(code, gain) for _, first, second, gain, _ in EVENTS for code in (first, second)})
     lines, names = [card], []
     for code, gain in points:
         name = f"{code}_{gain}"
@@ -765,23 +774,25 @@ def targets(workdir, header, netlist, card):
             for point in points for code, gain in [point]}
 
 
-def settle_edges(path, first, second):
+def settle_edges(path, first, second, hold=HOLD):
     """Settling times of the step to second and of the step back to first."""
     data = load_columns(path, 2)
     return [settle_time(data[:, 0], data[:, 1], start, stop, target)
-            for (start, stop), target in zip(EDGES, (second, first))]
+            for (start, stop), target in zip(edges(hold), (second, first))]
 
 
-def step(workdir, header, netlist, card, first, second, gain, level):
+def step(workdir, header, netlist, card, first, second, gain, hold, level):
     """Settling times, rise and fall, of the transistors and of the model."""
     label = f"step_{first}_{second}_{gain}"
-    extra = f".param gain={gain} {bit_levels('first', first)} {bit_levels('second', second)}"
+    extra = (f".param gain={gain} start={START:.6g} hold={hold:.6g} {bit_levels('first', first)} "
+             f"{bit_levels('second', second)}")
     run_deck(workdir, "step", [header, netlist, ROOT / "cells" / "dac8.spice"], extra, label=label)
     transistors = settle_edges(workdir / f"{label}_transistors.txt", level[first, gain][0],
-                               level[second, gain][0])
+                               level[second, gain][0], hold)
     run_deck(workdir, "step_model", [header], f"{card}\n{extra}\n.control\npre_osdi {OSDI}\n.endc",
              label=f"{label}_model")
-    model = settle_edges(workdir / f"{label}_model.txt", level[first, gain][1], level[second, gain][1])
+    model = settle_edges(workdir / f"{label}_model.txt", level[first, gain][1], level[second, gain][1],
+                         hold)
     return transistors, model
 
 
@@ -833,8 +844,8 @@ def main():
         (workdir / "parameters.spice").write_text(card + "\n")
         level = targets(workdir, header, netlist, card)
         events = [(name, first, second, gain,
-                   step(workdir, header, netlist, card, first, second, gain, level))
-                  for name, first, second, gain in EVENTS]
+                   step(workdir, header, netlist, card, first, second, gain, hold, level))
+                  for name, first, second, gain, hold in EVENTS]
         margins = phase_margin(workdir, header, card)
         figures = {gain: linearity.linearity(outputs)
                    for gain, outputs in static_transfer(workdir, header, card).items()}

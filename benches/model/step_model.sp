@@ -8,16 +8,16 @@ vvdd vdd 0 {vdd}
 vrefsrc vref_src 0 {vref}
 rref vref_src vref 100
 
-* bits from 1 kohm sources with 1 ns edges: the first code, the second at 0.2 us, the first again
-* at 3.2 us
-vb0 b0_src 0 pwl(0 {first0 * vdd} 200n {first0 * vdd} 201n {second0 * vdd} 3.2u {second0 * vdd} 3.201u {first0 * vdd})
-vb1 b1_src 0 pwl(0 {first1 * vdd} 200n {first1 * vdd} 201n {second1 * vdd} 3.2u {second1 * vdd} 3.201u {first1 * vdd})
-vb2 b2_src 0 pwl(0 {first2 * vdd} 200n {first2 * vdd} 201n {second2 * vdd} 3.2u {second2 * vdd} 3.201u {first2 * vdd})
-vb3 b3_src 0 pwl(0 {first3 * vdd} 200n {first3 * vdd} 201n {second3 * vdd} 3.2u {second3 * vdd} 3.201u {first3 * vdd})
-vb4 b4_src 0 pwl(0 {first4 * vdd} 200n {first4 * vdd} 201n {second4 * vdd} 3.2u {second4 * vdd} 3.201u {first4 * vdd})
-vb5 b5_src 0 pwl(0 {first5 * vdd} 200n {first5 * vdd} 201n {second5 * vdd} 3.2u {second5 * vdd} 3.201u {first5 * vdd})
-vb6 b6_src 0 pwl(0 {first6 * vdd} 200n {first6 * vdd} 201n {second6 * vdd} 3.2u {second6 * vdd} 3.201u {first6 * vdd})
-vb7 b7_src 0 pwl(0 {first7 * vdd} 200n {first7 * vdd} 201n {second7 * vdd} 3.2u {second7 * vdd} 3.201u {first7 * vdd})
+* bits from 1 kohm sources with 1 ns edges: the first code, the second at start, the first again
+* one hold later
+vb0 b0_src 0 pwl(0 {first0 * vdd} {start} {first0 * vdd} {start + 1n} {second0 * vdd} {start + hold} {second0 * vdd} {start + hold + 1n} {first0 * vdd})
+vb1 b1_src 0 pwl(0 {first1 * vdd} {start} {first1 * vdd} {start + 1n} {second1 * vdd} {start + hold} {second1 * vdd} {start + hold + 1n} {first1 * vdd})
+vb2 b2_src 0 pwl(0 {first2 * vdd} {start} {first2 * vdd} {start + 1n} {second2 * vdd} {start + hold} {second2 * vdd} {start + hold + 1n} {first2 * vdd})
+vb3 b3_src 0 pwl(0 {first3 * vdd} {start} {first3 * vdd} {start + 1n} {second3 * vdd} {start + hold} {second3 * vdd} {start + hold + 1n} {first3 * vdd})
+vb4 b4_src 0 pwl(0 {first4 * vdd} {start} {first4 * vdd} {start + 1n} {second4 * vdd} {start + hold} {second4 * vdd} {start + hold + 1n} {first4 * vdd})
+vb5 b5_src 0 pwl(0 {first5 * vdd} {start} {first5 * vdd} {start + 1n} {second5 * vdd} {start + hold} {second5 * vdd} {start + hold + 1n} {first5 * vdd})
+vb6 b6_src 0 pwl(0 {first6 * vdd} {start} {first6 * vdd} {start + 1n} {second6 * vdd} {start + hold} {second6 * vdd} {start + hold + 1n} {first6 * vdd})
+vb7 b7_src 0 pwl(0 {first7 * vdd} {start} {first7 * vdd} {start + 1n} {second7 * vdd} {start + hold} {second7 * vdd} {start + hold + 1n} {first7 * vdd})
 rb0 b0_src b0 1k
 rb1 b1_src b1 1k
 rb2 b2_src b2 1k
@@ -32,9 +32,11 @@ rrange range_src range 1k
 nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
 cload out 0 2p
 
+.tran 2n {start + 2 * hold}
+
 .control
 save v(out)
-tran 2n 6.2u
+run
 wrdata @label@.txt v(out)
 .endc
 
