@@ -10,7 +10,7 @@ zero-nulling resistor is a triode NMOS whose gate is set by a replica branch on 
 bias, so that the nulling zero follows process and supply. The buffer and its bias core are drawn
 and are characterised from their extracted layout.
 
-Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 4793e43 on 2026-12-25
+Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 70ffa0b on 2026-12-26
 (``signoff run signoff/dac8.toml``, its ``spec/values.csv`` and run folders), unless a table says
 otherwise. Each figure is marked with its source:
 
@@ -270,9 +270,9 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - extracted
    * - model settling against the transistors
      - the settling step above, worse edge
-     - 6.1
-     - 13.3
-     - 13.3
+     - 6.9
+     - 8.0
+     - 9.8
      - %
      - model and extracted
 
@@ -327,13 +327,78 @@ offset. The ``model`` bench writes the parameters of each corner to ``parameters
 run folder, and ``make model-sweep`` runs all 256 codes in both gains at every corner from them.
 The model is continuous in time.
 
-@MODEL_TABLE@
+The model takes every parameter from block runs of the buffer, bias core, gain network and ladder
+at each corner, and is compared with the transistors (extracted core) on events that no fit uses.
+Its figures from the same sign-off run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - fs_hot_low
+   * - settling against the transistors, 16 to 239 and back, gain 2 (%)
+     - 8.0
+     - 9.3
+     - 6.9
+     - 8.1
+     - 9.8
+   * - the same step in gain 1 (%)
+     - 2.3
+     - 12.4
+     - 4.1
+     - 3.8
+     - 6.5
+   * - 120 to 136 and back across the major carry, gain 2 (%)
+     - 8.0
+     - 12.6
+     - 5.2
+     - 7.1
+     - 6.0
+   * - phase margin of the model's loop, worst of codes 16, 128, 239 in both gains (deg)
+     - 69.7
+     - 72.3
+     - 65.8
+     - 65.2
+     - 64.0
+   * - the same on transistors, extracted (deg)
+     - 69.2
+     - 71.8
+     - 65.6
+     - 65.0
+     - 63.7
+   * - static output against the transistors, worst of codes 16 to 239, both gains (LSB)
+     - 0.14
+     - 0.12
+     - 0.16
+     - 0.13
+     - 0.13
+   * - DNL of the model's transfer, both gains (LSB)
+     - 0.037
+     - 0.027
+     - 0.045
+     - 0.053
+     - 0.077
+
+Within codes 16 to 239 the model holds the static output to 0.16 LSB of the transistors' and their
+phase margin to 0.5 degrees, and its settling time to 13 % on full-scale and 16-code steps. Below
+code 16, where the second stage leaves saturation, its small-signal parameters are extrapolated
+from their fits at codes 128 and 16, and it has not been compared with the transistors there.
+Settling figures of steps whose undershoot sits near the 2.3 mV band are the least certain: the
+carry step's falling edge at ss_cold moves by 20 % or more for a 20 % change in any one of several
+capacitances. The model holds its tail and output-source currents at their operating point, so it
+does not show the bias core's start-up, and it has no noise. The linearity figures above come from
+the transistors.
 
 Typical characteristics
 -----------------------
 
-The curves come from ``make datasheet``, which reads the sign-off run of commit 4793e43 (copied
-into ``build/ci/4793e43``) and runs the model sweep from its parameters.
+The curves come from ``make datasheet``, which reads the sign-off run of commit 70ffa0b (copied
+into ``build/ci/70ffa0b``) and runs the model sweep from its parameters.
 
 .. figure:: plots/transfer_curve.png
 

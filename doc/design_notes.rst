@@ -923,6 +923,14 @@ dnl_yield sample at ss_cold took 1.5 minutes or more with that deck.
 The same CI run on commit 3135d25, after changes to the documents and one comment, gave the
 same ``spec/values.csv`` and SIGNOFF PASS on all three configurations in 1001 s.
 
+With the model's agreement rows, its own loop and transfer, the ``model_static`` bench and a sixth
+planted fault, ``.ci/run`` on a clean clone of commit 70ffa0b with an empty HOME on 2026-12-26 gave
+SIGNOFF PASS on all three configurations, and ``make test`` took 1277 s on 8 cores: 825 s for the
+spec check on ``signoff/dac8.toml`` and 422 s for its six planted faults, two of which rerun the
+model bench at five corners. A first run on commit 48af238, with a 3 us window on each of the
+model bench's steps, passed every row but counted ``ladder_wire_unit`` as not caught (see the
+model bench above).
+
 Behavioural model
 -----------------
 
@@ -997,16 +1005,19 @@ it compares enters a fit:
        from dc to 30 MHz
 
 The bench then compares three steps on the model and on the transistors (dac8_analog without the
-register), each to its next code and back, loads at 0.2 and 3.2 us, with 1 ns edges through
+register), each to its second code and back, loads at 0.2 and 8.2 us, with 1 ns edges through
 1 kohm: the specification's gain-2 step from code 16 to 239, the same step in gain 1, and a
 16-code step across the major carry at mid-scale in gain 2 (120 to 136), the size of step that a
 power ramp makes. Each edge's settling time is taken to 2.3 mV of the operating point at its final
 code, the transistors' from the transistors and the model's from the model, and an output still
-outside that band at the end of its 3 us window fails the run. Each step's figure is the worse
-edge's difference against the transistors. The bench also prints the model's own phase margin
+outside that band at the end of its 8 us window fails the run. The window is that long so that
+a ladder node carrying 15 pF (the ``ladder_wire_unit`` fault) still settles within it, at 7.5 us
+at ss_cold, and gives a figure. With a 3 us window that fault left the transistors 45 to 72 mV
+short of their target, the bench failed, and sign-off counted the fault as not caught. Each
+step's figure is the worse edge's difference against the transistors. The bench also prints the model's own phase margin
 (Tian's method, as in the loop bench, at codes 16, 128 and 239 in both gains) and the DNL of its
-static transfer, from a transient that steps the code every 5 us. It takes about a minute a
-corner, most of it in the three transistor steps.
+static transfer, from a transient that steps the code every 5 us. It takes about 80 s a corner,
+most of it in the three transistor steps.
 
 The ``model_static`` bench extracts the same parameters, runs the model's static transfer and the
 transistors' (both gains in one transient at the default tolerances, one code a millisecond), and
@@ -1017,7 +1028,7 @@ The model's figures at the five CI corners are in the datasheet, and every agree
 The carry step's falling edge is the least well conditioned of them: the transistors undershoot
 the final code by 4.8 mV at ss_cold and the model by 3 to 4 mV, both outside the 2.3 mV band, and
 the time to re-enter the band then hangs on the undershoot's last millivolt. In scratch runs of
-the model at ss_cold, 20 % on any one of Cc, Ctop, c1, cm, the ladder's unit capacitance or gm6
+the model at ss_cold on the second cut below, 20 % on any one of Cc, Ctop, c1, cm, the ladder's unit capacitance or gm6
 moved that edge's settling time by 20 to 55 %. It missed at ss_cold on the first three cuts, and
 met on the fourth:
 
@@ -1056,7 +1067,7 @@ met on the fourth:
 
 In cut 2 the model's ladder node follows the transistors' within 1.5 mV from 10 ns after the
 carry's edge, so the remaining difference lies in the buffer's recovery. A probe between cuts 3
-and 4, the pair's slope factor set to 1.8 so that its large-signal transfer fits the charge run's
+and 4 on the card of the third, the pair's slope factor set to 1.8 so that its large-signal transfer fits the charge run's
 drain currents at ss_cold (rms 0.2 % of the tail current against 0.7 % at 1.3), gave 13.2 % on the
 carry step but 17.6 % on the gain-1 step, and was not kept. Cuts 1 to 3 carried half of the pair
 device's drain conductance: the fit's gds is the part of it that reaches the diode's side, which
@@ -1065,12 +1076,14 @@ model's first-stage gain against the fit's structure found it.
 
 The planted fault ``tests/faults/ladder_series_digits.patch`` types the series unit behind bit 7
 with its digits transposed (131 um for 311 um). The model takes each bit's weight from the ladder,
-so the fault run's parameter card moves (at tt, weight7 0.4156 against 0.4998) and so does the
-model's own DNL: 44.1 LSB at code 128 at tt in a scratch copy with the patch, against 0.037 LSB.
+so the fault run's parameter cards move (at tt, weight7 0.4156 against 0.4998 and rlad 59.8
+against 71.9 kohm) and so does the model's own DNL, 44.0 to 44.1 LSB at code 128 over the five
+corners against at most 0.077 LSB (CI run of 70ffa0b).
+
 ``tests/faults/ladder_wire_unit.patch`` types the wire-load estimate on the ladder output in
 picofarads. That estimate sits in ``cells/dac8.spice``, which no block run of the model reads, so
 the transistors' ladder node carries 15 pF and the model's does not, and the fault shows that the
-agreement row can fail.
+agreement row can fail (94.5 to 95.7 % in the same CI run).
 
 Register checks
 ---------------
@@ -1314,7 +1327,8 @@ Mirror conductance counted twice
    conductance from the diode node's response to v1 (1.1 uS at tt, code 128, half of which
    reaches the diode's side through the common source) and leaves the rest at v1 (3.23 uS), which
    matches the mirror copy's own slope (3.22 uS). The model carries each with its own device. In a
-   scratch open-loop copy of the model (fb and the inverting input apart) on the first cut, the
+   scratch open-loop copy of the model (fb and the inverting input apart) on the working tree
+   before commit ca1eb93, the
    model's open-loop gain at tt followed the transistors' within 0.4 dB to 8 MHz, where the old
    fit lost 17 degrees of phase at 16 MHz. The first cuts set the pair's channel-length
    modulation from the half that reaches the diode's side, so they carried half of it, which a
@@ -1329,8 +1343,10 @@ Network capacitance taken for Ctop
 
 Model transfer from operating points
    A sweep of operating points over codes 16 to 239 found false solutions at some codes at
-   ss_cold and fs_hot_low (a DNL of 18,493 LSB). Fix: the model's static transfer from a
-   transient that steps the code every 5 us, each code starting from the last one's solution.
+   ss_cold and fs_hot_low (a DNL of 18,493 LSB). The logic bench's table of operating points
+   and the DC sweep of ``make model-sweep`` met singular matrices at v1 in the same way, once the
+   model carried its pair's whole drain conductance. Fix: each of the three steps the code in a
+   transient, 5 or 10 us a code, each code starting from the last one's solution.
 
 Negative gate-source charge at fs_hot_low
    The first charge fit gave cgs = -4.1 fF at fs_hot_low, where the channel's charge holds the

@@ -312,8 +312,8 @@ had no review of their own. They cover these findings:
      - How these parts cover it
    * - DR7
      - Records too long for CI run on the model: ``make model-sweep`` runs all 256 codes in both
-       gains at every corner of a model run. The model bench takes about a minute a corner and its
-       static comparison a little more, and CI's total time is in the README.
+       gains at every corner of a model run. The model bench and its static comparison take about
+       80 s a corner each, and CI's total time is in the README.
    * - DR11
      - The logic bench loads codes 0 to 255 but judges the model's output only at codes 16 to
        239, 4 us after each change. The reset test counts unknown outputs in and after reset, and

@@ -12,12 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import linearity  # noqa: E402
+import model  # noqa: E402
 import model_sweep  # noqa: E402
 
 TYPICAL = "tt"
 SLOW = "ss_cold"
 # the specification's step in the model bench: codes 16 to 239 in gain 2
 STEP = "step_16_239_2"
+STEP_HOLD = dict((event[0], event[4]) for event in model.EVENTS)["settle_error_pct"]
+STEP_SHOWN = 1e-6
 GAINS = (1, 2)
 LOOP_CODES = (16, 128, 239)
 PLOTTED_CODE = 128
@@ -205,7 +208,7 @@ def save(fig, path, caption):
 
 def load_transfer(sweep):
     outputs = {gain: model_sweep.read_result(sweep / f"{TYPICAL}_gain_{gain}.txt") for gain in GAINS}
-    caption = (f"Verilog-A model, DC sweep of all codes; parameters from "
+    caption = (f"Verilog-A model, all codes stepped 10 us apart; parameters from "
                f"{shown(sweep_source(sweep, TYPICAL))}, sweep in {shown(sweep)}")
     return outputs, caption
 
@@ -279,16 +282,20 @@ def load_step(folder):
 
 
 def draw_step(steps, caption, path):
+    # both edges from the moment the code changes, over the first microsecond
     fig, axes = figure(4.2, rows=2)
     for axis, corner in zip(axes, (TYPICAL, SLOW)):
         for name, style in (("transistors", "-"), ("model", "--")):
             time, value = steps[(corner, name)]
-            axis.plot(time * 1e6, value, style, lw=0.9, label=name)
+            for (start, _), color in zip(model.edges(STEP_HOLD), ("C0", "C1")):
+                window = (time >= start) & (time <= start + STEP_SHOWN)
+                axis.plot((time[window] - start) * 1e6, value[window], style, color=color, lw=0.9,
+                          label=f"{name}, {'rise' if color == 'C0' else 'fall'}")
         axis.set_ylabel(f"output at {corner} (V)")
         axis.grid(alpha=0.3)
         axis.legend(loc="center right")
     axes[0].set_title("Gain 2 step from code 16 to 239 and back, 2 pF load")
-    axes[-1].set_xlabel("time (us)")
+    axes[-1].set_xlabel("time after the code changes (us)")
     save(fig, path, caption)
 
 

@@ -64,30 +64,46 @@ def read_card(path):
 
 def deck(corner, gain, header, card):
     vdd = header["vdd"]
-    bits = [f"b{k} b{k} 0 v = {vdd:.6g} * (floor((v(code) + 0.5) / {2 ** k}) "
-            f"- 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))" for k in range(8)]
+
+    # code j is applied from (j - 0.5) tcode and sampled at j tcode. a dc sweep found false
+    # solutions of the model at some codes, while a transient starts each code from the last
+    bits = [f"vb{k} b{k} 0 pulse(0 {vdd:.6g} {{{2 ** k - 0.5} * tcode}} {{edge}} {{edge}} "
+            f"{{{2 ** k} * tcode - edge}} {{{2 ** (k + 1)} * tcode}})" for k in range(8)]
     return "\n".join([
-        f"dac8 model, dc sweep of all {CODES} codes in gain {gain} at {corner}",
+        f"dac8 model, all {CODES} codes in gain {gain} at {corner}",
         f".param vdd={vdd:.6g} vref={header['vref']:.6g}",
         f".temp {header['temp']:.6g}",
         card,
         "",
+        ".param tcode = 10u",
+        ".param edge = 10n",
         "vvdd vdd 0 {vdd}",
         "vvref vref 0 {vref}",
         f"vrange range 0 {'{vdd}' if gain == 2 else 0}",
-        "",
-        "* bits at 0 or vdd, decoded from the swept code",
-        "vcode code 0 0",
         *bits,
         "",
         "nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model",
+        "cload out 0 2p",
         "",
-        ".options reltol=1e-6",
+        ".options reltol=1e-6 method=gear rshunt=1e12",
+        f".tran {{tcode}} {{{CODES} * tcode}} 0 {{tcode / 10}}",
         "",
         ".control",
         f"pre_osdi {OSDI}",
-        f"dc vcode 0 {CODES - 1} 1",
-        "wrdata sweep.txt v(out)",
+        "save v(out)",
+        "run",
+        "linearize v(out)",
+        "set sample_plot = $curplot",
+        "setplot new",
+        f"let code = vector({CODES})",
+        f"let output = vector({CODES})",
+        "let index = 0",
+        f"while index < {CODES}",
+        "  let output[index] = {$sample_plot}.v(out)[index]",
+        "  let index = index + 1",
+        "end",
+        "setscale code",
+        "wrdata sweep.txt output",
         ".endc",
         "",
         ".end",
@@ -147,7 +163,7 @@ def shown(path):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="DC sweep of the dac8 model over all codes, "
+    parser = argparse.ArgumentParser(description="the dac8 model over all codes, "
                                                  "at each corner of a model run")
     parser.add_argument("run", type=Path, help="folder of the model bench's corner folders")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "model_sweep")

@@ -30,14 +30,14 @@ extracted layout.
 ## Results
 
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
-run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 4793e43 on
-2026-12-25 with an empty HOME (verdict SIGNOFF PASS, `make test` took 924 s on 8 cores). The same
-run on commit 3135d25 gave the same `spec/values.csv` and SIGNOFF PASS on all three configurations
-in 1001 s.
+run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 70ffa0b on
+2026-12-26 with an empty HOME (verdict SIGNOFF PASS on all three configurations, `make test` took
+1277 s on 8 cores).
 "Extracted core" means that buffer_ota and bias_core were simulated from their drawn and extracted
 layout, with the ladder, switches, gain network and register from their schematics (the register
 typed out from Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from
-block runs at the same corner. The datasheet, `doc/datasheet.rst`, gives minimum, typical and
+block runs at the same corner, and "model against extracted core" a comparison of the two at that
+corner on an event that no fit uses (the specification's step is one). The datasheet, `doc/datasheet.rst`, gives minimum, typical and
 maximum. Rows marked "own" are the project's, beside the specification's.
 
 | Row | Limit | Figure | Where | From | Status |
@@ -54,20 +54,27 @@ maximum. Rows marked "own" are the project's, beside the specification's.
 | dead_start (own, core released from a dead state at full supply) | at most 10 us | 0.445 us | ss_cold | extracted core | met |
 | startup_kick (own, -40 C, 1.98 V, core running) | at most 20 mV | 9.67 mV | ss_cold process | extracted core | met |
 | supply_current | at most 160 uA | 95.7 uA | tt | extracted core | met |
-| model_settling | at most 15 % | 13.3 % | tt | model against extracted core | met |
+| model_settling (16 to 239 and back, gain 2) | at most 15 % | 9.80 % | fs_hot_low | model against extracted core | met |
+| model_settling_gain1 (own, the same step in gain 1) | at most 15 % | 12.35 % | ss_cold | model against extracted core | met |
+| model_settling_carry (own, 120 to 136 and back, gain 2) | at most 15 % | 12.63 % | ss_cold | model against extracted core | met |
+| model_phase_margin (own, the model's loop, codes 16, 128, 239) | at least 55 deg | 64.0 deg | fs_hot_low | model | met |
+| model_dnl (own, the model's static transfer, both gains) | at most 0.5 LSB | 0.077 LSB | fs_hot_low | model | met |
+| model_static (own, stretch: static output against the transistors', both gains) | at most 0.5 LSB | 0.161 LSB | ff_hot | model against extracted core | met |
 | function_typical (whole circuit) | at most 1 LSB | 0.063 LSB | tt | extracted core | met |
 | function (whole circuit) | at most 1 LSB | 0.347 LSB | fs_hot_low | extracted core | met |
 | step_typical (whole circuit) | at most 5 % | 0.293 % | tt | extracted core | met |
 | step (whole circuit) | at most 5 % | 0.310 % | ff_hot | extracted core | met |
-| logic_bench | 0 | 0 failures | | register RTL and model | met |
+| logic_bench (outputs within 0.25 LSB of the model's static output) | 0 | 0 failures | | register RTL and model | met |
 | logic_reset | 0 | 0 unknowns | | register RTL | met |
 | logic_setup_slack, 50 MHz, 5 % derate | at least 0 ns | 12.75 ns | slow Liberty | routed register | met |
 | logic_hold_slack | at least 0 ns | 0.242 ns | fast Liberty | routed register | met |
 | logic_routing | 0 | 0 | | routed register | met |
 
-The five planted faults were caught in the same run: the bias core without its start-up branch
+The six planted faults were caught in the same run: the bias core without its start-up branch
 (startup, 20 us at ss_cold, and dead_start, 20 us at tt and ss_cold), the ladder's wire load typed
-in picofarads (model_settling, 86 to 91 %), and the range bit left out of the reset (logic_reset
+in picofarads (model_settling, 94.5 to 95.7 %), the ladder's series unit behind bit 7 with its
+length's digits transposed (model_dnl, 44.0 to 44.1 LSB, from the model's own transfer with the
+bit weights that its block run then gives), and the range bit left out of the reset (logic_reset
 31, logic_bench 138).
 
 The drawn cells pass their own configurations in the same CI run (SIGNOFF PASS, zero DRC errors in
