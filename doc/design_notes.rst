@@ -930,6 +930,9 @@ spec check on ``signoff/dac8.toml`` and 422 s for its six planted faults, two of
 model bench at five corners. A first run on commit 48af238, with a 3 us window on each of the
 model bench's steps, passed every row but counted ``ladder_wire_unit`` as not caught (see the
 model bench above).
+The same CI run on commit e694968, after changes to the documents, the datasheet plots and the
+scripts of ``make model-sweep`` and ``make datasheet``, gave the same ``spec/values.csv`` and SIGNOFF
+PASS on all three configurations in 1255 s.
 
 Behavioural model
 -----------------
@@ -1115,6 +1118,14 @@ The register's own rows run at one corner each, because no transistor corner bea
        timed path to it, at both corners, or the run fails and names the port. Port budgets are
        5 ns on each side. ``flow/README.md`` has the constraints. A run takes about a minute on
        two threads.
+
+Both checks were shown to catch the slips that they were made for, in scratch copies of the
+project. With q0 and q1 swapped in the logic deck's bridge, ``signoff sim signoff/dac8.toml logic``
+gave 20 failures, each of the 20 affected samples 0.98 to 1.00 LSB from the model's static output,
+where the old check against the ideal code had let some through. With the input delay of ``load``
+taken out of ``flow/constraint.sdc``, ``signoff sim signoff/dac8.toml flow`` failed at both corners
+with "no timed max or min path from input load", while the routed design and its slacks were
+otherwise unchanged (setup 12.746 ns, hold 0.2418 ns in the clean run).
 
 Failures and fixes
 ------------------
