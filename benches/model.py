@@ -275,7 +275,7 @@ def fit_tail_node(freq, tail, gm1, low=FIT_LOW, high=FIT_HIGH):
 
 
 def fit_ladder(freq, impedance, high=LADDER_HIGH):
-    """Output resistance and capacitance of the ladder node from its impedance."""
+    """Output resistance of the ladder node from its impedance at the lowest frequency."""
     freq = np.asarray(freq, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     if freq.shape != impedance.shape or freq.ndim != 1 or not np.all(np.isfinite(impedance)):
@@ -283,12 +283,10 @@ def fit_ladder(freq, impedance, high=LADDER_HIGH):
     band = freq <= high
     if band.sum() < 5:
         raise ValueError("too few ladder points")
-    admittance = 1 / impedance[band]
-    rlad = 1 / admittance[0].real
-    clad = float(np.median(admittance.imag / (2 * np.pi * freq[band])))
-    if rlad <= 0 or clad < 0:
+    rlad = 1 / (1 / impedance[band][np.argmin(freq[band])]).real
+    if rlad <= 0:
         raise ValueError("ladder fit gave a non-physical value")
-    return dict(rlad=rlad, clad=clad)
+    return rlad
 
 
 def ladder_response(freq, rlad, cunit, clad):
@@ -665,15 +663,14 @@ def extract(workdir, header, netlist):
                           net[:, 7] + 1j * net[:, 8], -(net[:, 10] + 1j * net[:, 11]))
 
     # the open-loop runs hold the gain-2 network on out, which the model carries itself
-    data = load_columns(workdir / "open_loop.txt", 18)
-    freq, v1, cz, out, tail, d2 = (data[:, 0],) + tuple(data[:, k] + 1j * data[:, k + 1]
-                                                        for k in (1, 4, 7, 10, 16))
-    params = fit_buffer(freq, v1, cz, out, d2, operating["cc_meas"], extra=network_load(freq, network))
-    params.update(network)
+    def open_loop(name):
+        data = load_columns(workdir / name, 12)
+        return fit_buffer(data[:, 0], *(data[:, k] + 1j * data[:, k + 1] for k in (1, 4, 7, 10)),
+                          operating["cc_meas"], extra=network_load(data[:, 0], network))
 
-    bottom = load_columns(workdir / "open_loop_low.txt", 12)
-    low = fit_buffer(bottom[:, 0], *(bottom[:, k] + 1j * bottom[:, k + 1] for k in (1, 4, 7, 10)),
-                     operating["cc_meas"], extra=network_load(bottom[:, 0], network))
+    params = open_loop("open_loop.txt")
+    params.update(network)
+    low = open_loop("open_loop_low.txt")
     for name in ("gm1", "rz", "gm6", "c2"):
         params[f"{name}_low"] = low[name]
     params["gds_low"] = low["gds"]
@@ -682,7 +679,7 @@ def extract(workdir, header, netlist):
     common = load_columns(workdir / "common_mode.txt", 3)
     params.update(fit_tail_node(common[:, 0], common[:, 1] + 1j * common[:, 2], params["gm1"]))
     ladder = load_columns(workdir / "ladder.txt", 3)
-    params["rlad"] = fit_ladder(ladder[:, 0], ladder[:, 1] + 1j * ladder[:, 2])["rlad"]
+    params["rlad"] = fit_ladder(ladder[:, 0], ladder[:, 1] + 1j * ladder[:, 2])
     bits = load_columns(workdir / "ladder_bits.txt", 24)
     params.update(fit_ladder_charge(bits[:, 0], bits[:, [3 * k + 1 for k in range(8)]]
                                     + 1j * bits[:, [3 * k + 2 for k in range(8)]], params["rlad"]))

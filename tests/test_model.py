@@ -497,14 +497,14 @@ def test_buffer_fit_rejects_too_few_points():
         model.fit_buffer(freq, *buffer_nodes(freq), BUFFER["cc"])
 # fit_ladder
 
-def test_ladder_fit_returns_its_resistance_and_capacitance():
-    check_params(model.fit_ladder(FREQ, ladder_impedance(FREQ)), LADDER)
+def test_ladder_fit_returns_its_resistance():
+    assert model.fit_ladder(FREQ, ladder_impedance(FREQ)) == near(LADDER["rlad"], 0.01)
 
 
 def test_ladder_fit_uses_the_band_only():
     impedance = ladder_impedance(FREQ)
     impedance[FREQ > model.LADDER_HIGH] *= 0.5
-    check_params(model.fit_ladder(FREQ, impedance), LADDER)
+    assert model.fit_ladder(FREQ[::-1], impedance[::-1]) == near(LADDER["rlad"], 0.01)
 
 
 def test_ladder_fit_rejects_a_negative_impedance():

@@ -72,7 +72,7 @@ vcm cm 0 dc 0 ac 1
 xmiller cm 0 miller_copy
 
 .control
-save v(xota_cm.tail) v(xota.d2) v(xota_low.d2) v(xota_low.tail) v(inp_low) v(inp) v(out) v(out_low) v(xota_low.v1) v(xota_low.cz) v(xota.v1) v(xota.cz) v(xota.tail) i(vinp) v(lad) v(lad0) v(lad1) v(lad2) v(lad3) v(lad4) v(lad5) v(lad6) v(lad7) i(vcm) i(vforce) i(vforce_top) v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
+save v(xota_cm.tail) v(xota.d2) v(xota_low.d2) v(xota_low.tail) v(inp_low) v(inp) v(out) v(out_low) v(xota_low.v1) v(xota_low.cz) v(xota.v1) v(xota.cz) v(xota.tail) v(lad) v(lad0) v(lad1) v(lad2) v(lad3) v(lad4) v(lad5) v(lad6) v(lad7) i(vcm) i(vforce) i(vforce_top) v(net2_fb) i(vnet2) v(net1_fb) i(vnet1)
 op
 let out_op = v(out)
 let inp_op = v(inp)
@@ -114,7 +114,7 @@ echo "bit7_op = $&bit7_op"
 ac dec 20 1k 100meg
 let miller = abs(imag(i(vcm))) / (2 * pi * frequency)
 meas ac cc_meas find miller at=1meg
-wrdata open_loop.txt v(xota.v1) v(xota.cz) v(out) v(xota.tail) i(vinp) v(xota.d2)
+wrdata open_loop.txt v(xota.v1) v(xota.cz) v(out) v(xota.d2)
 wrdata open_loop_low.txt v(xota_low.v1) v(xota_low.cz) v(out_low) v(xota_low.d2)
 wrdata common_mode.txt v(xota_cm.tail)
 wrdata ladder.txt v(lad)
