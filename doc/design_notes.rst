@@ -932,7 +932,8 @@ model bench's steps, passed every row but counted ``ladder_wire_unit`` as not ca
 model bench above).
 The same CI run on commit e694968, after changes to the documents, the datasheet plots and the
 scripts of ``make model-sweep`` and ``make datasheet``, gave the same ``spec/values.csv`` and SIGNOFF
-PASS on all three configurations in 1255 s.
+PASS on all three configurations in 1255 s, and so did the run on commit 5f216ca, which tidies
+the model bench's readers, in 1231 s.
 
 Behavioural model
 -----------------

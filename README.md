@@ -34,7 +34,8 @@ run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit
 2026-12-26 with an empty HOME (verdict SIGNOFF PASS on all three configurations, `make test` took
 1277 s on 8 cores). The same run on commit e694968, which changes the documents, the datasheet
 plots and the scripts of `make model-sweep` and `make datasheet`, gave the same `spec/values.csv`
-and SIGNOFF PASS on all three configurations in 1255 s.
+and SIGNOFF PASS on all three configurations in 1255 s, and so did the run on commit 5f216ca, which
+tidies the model bench's readers, in 1231 s.
 "Extracted core" means that buffer_ota and bias_core were simulated from their drawn and extracted
 layout, with the ladder, switches, gain network and register from their schematics (the register
 typed out from Yosys). "Model" means the Verilog-A model `model/dac8.va` with parameters taken from
