@@ -44,7 +44,7 @@ benches/supply_stimulus.spice: benches/stimulus.py
 # drawn core; each script writes CELL.gds into the folder that it runs in
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null

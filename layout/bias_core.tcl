@@ -3,76 +3,12 @@ snap internal
 cellname create bias_core
 load bias_core
 
-# helpers, in um
+source [file join [file dirname [info script]] primitives.tcl]
 
-proc device {name x y orient args} {
-    set cell [magic::gencell_makecell {*}$args]
-    box 0 0 0 0
-    set inst [getcell $cell $orient child 0 0 parent ${x}um ${y}um]
-    select clear
-    select cell $inst
-    identify $name
-    select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc centred {x y w h} {
-    set hw [expr {$w / 2.0}]
-    set hh [expr {$h / 2.0}]
-    box [expr {$x - $hw}]um [expr {$y - $hh}]um [expr {$x + $hw}]um [expr {$y + $hh}]um
-}
-
-proc via1 {x y} {
-    centred $x $y 0.26 0.26
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    centred $x $y 0.28 0.28
-    sky130::via2_draw
-}
-
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# tap line along a centreline, contacts kept 0.3 um from its ends, metal over all of it
-proc tap_line {ctype dtype x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    box grow c 0.085um
-    paint li
-    pushbox
-    if {$x1 == $x2} {
-        box grow n -0.3um
-        box grow s -0.3um
-    } else {
-        box grow e -0.3um
-        box grow w -0.3um
-    }
-    paint $ctype
-    sky130::mcon_draw
-    popbox
-    paint $dtype
-    box grow c 0.03um
-    paint m1
-}
-
-proc tap_ring {ctype dtype x1 y1 x2 y2} {
-    tap_line $ctype $dtype $x1 $y1 $x1 $y2
-    tap_line $ctype $dtype $x2 $y1 $x2 $y2
-    tap_line $ctype $dtype $x1 $y1 $x2 $y1
-    tap_line $ctype $dtype $x1 $y2 $x2 $y2
-}
-
-set nfet sky130::sky130_fd_pr__nfet_01v8
-set nlvt sky130::sky130_fd_pr__nfet_01v8_lvt
-set plvt sky130::sky130_fd_pr__pfet_01v8_lvt
-set pfet sky130::sky130_fd_pr__pfet_01v8
+set nfet nfet_01v8
+set nlvt nfet_01v8_lvt
+set plvt pfet_01v8_lvt
+set pfet pfet_01v8
 
 # nmos row, xm1 centred between the k = 4 units, dummies at both ends
 set row {dl xm2a xm2b xm1 xm2c xm2d dr}
@@ -81,7 +17,7 @@ for {set i 0} {$i < 7} {incr i} {
 }
 
 # resistor, one snake of four 18.21 um fingers, 71.25 um as extracted
-device xr 9 -7.2 90 sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 18.21 nx 4 snake 1 guard 0
+device xr 9 -7.2 90 res_high_po_1p41 w 1.41 l 18.21 nx 4 snake 1 guard 0
 
 # pmos mirror, xm4 and xm3 in one orientation with a dummy at each end
 set mirror {dpl xm4 xm3 dpr}
@@ -199,26 +135,20 @@ via1 9 22.8
 
 # n-well and its vdd tap ring
 box -0.3um 4.6um 18.3um 21.6um
-box grow c 0.265um
+box grow c 0.4um
 paint nwell
-tap_ring nsc nsd -0.3 4.6 18.3 21.6
+ring nsd nsc -0.3 4.6 18.3 21.6
 via1 18.3 9.7
 
 # substrate tap ring at vss, with a bar between the nmos row and the n-well
-tap_ring psc psd -2.4 -12.0 29.0 22.8
-tap_line psc psd -2.4 3.4 29.0 3.4
+ring psd psc -2.4 -12.0 29.0 22.8
+band psd psc -2.4 3.4 29.0 3.4
 via1 29.0 -1.4
 
 # ports
-centred 8.545 3.0 0 0
-label vbp c m3
-port make
-centred 18.3 10.0 0 0
-label vdd c m1
-port make
-centred 29.0 5.0 0 0
-label vss c m1
-port make
+pin vbp m3 8.345 2.8 8.745 3.2
+pin vdd m1 18.1 4.6 18.5 21.6
+pin vss m1 28.8 -12.0 29.2 22.8
 
 select top cell
 gds write bias_core

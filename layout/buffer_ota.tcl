@@ -2,29 +2,7 @@ snap internal
 drc off
 load buffer_ota -silent
 
-proc um {value} {
-    format %.3fum $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 proc hwire {x1 x2 y} {
     rect m2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.18}]
@@ -35,17 +13,9 @@ proc vwire {x y1 y2} {
 }
 
 # device placement
-# the generator centres each device on its own origin, so the cell's box gives the centre
 proc place {name type w l nf x y} {
     global dev
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0
-    select cell $name
-    set bbox [box values]
-    set half_w [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}]
-    set half_h [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]
-    move to [um [expr {$x - $half_w}]] [um [expr {$y - $half_h}]]
-    select clear
+    device $name $x $y 0 $type w $w l $l nf $nf guard 0
     # gate pads sit 0.32 um beyond a pmos diffusion and 0.275 um beyond an nmos one
     set gap [expr {[string match p* $type] ? 0.32 : 0.275}]
     set dev($name) [list $x $y $w $l $nf [expr {$l + 0.29}] $gap]
@@ -170,28 +140,6 @@ proc chain_gates {strips gate_of} {
     return $gates
 }
 
-# tap band along one side, contacts kept clear of the corners
-proc band {diff contact x1 y1 x2 y2} {
-    set horizontal [expr {$y1 == $y2}]
-    set across [expr {$horizontal ? 0.085 : 0.0}]
-    set along [expr {$horizontal ? 0.0 : 0.085}]
-    set inset_x [expr {$horizontal ? 0.6 : 0.0}]
-    set inset_y [expr {$horizontal ? 0.0 : 0.6}]
-    rect $diff [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
-    rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-    foreach layer [list $contact mcon] {
-        rect $layer [expr {$x1 - $along + $inset_x}] [expr {$y1 - $across + $inset_y}] [expr {$x2 + $along - $inset_x}] [expr {$y2 + $across - $inset_y}]
-    }
-}
-
-proc ring {diff contact x1 y1 x2 y2} {
-    band $diff $contact $x1 $y1 $x2 $y1
-    band $diff $contact $x1 $y2 $x2 $y2
-    band $diff $contact $x1 $y1 $x1 $y2
-    band $diff $contact $x2 $y1 $x2 $y2
-}
-
 # floorplan
 set y_a 2.0
 set y_b -9.5
@@ -265,12 +213,7 @@ row m10 {va vz} {vz} {} {}
 row mz {v1 cz} {vz} {} {vz top}
 
 # compensation capacitor, two halves
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 25 l 25 nx 2 ny 1
-select cell cc
-set bbox [box values]
-move to [um [expr {-([lindex $bbox 2] - [lindex $bbox 0]) / 400.0}]] [um [expr {$y_cap - ([lindex $bbox 3] - [lindex $bbox 1]) / 400.0}]]
-select clear
+device cc 0 $y_cap 0 cap_mim_m3_1 w 25 l 25 nx 2 ny 1
 
 # wells and taps
 rect nwell [expr {-$ring_x - 0.6}] [expr {$nwell_bottom - 0.6}] [expr {$ring_x + 0.6}] [expr {$nwell_top + 0.6}]
@@ -387,17 +330,17 @@ foreach x {-14.0 14.0} {
 rect m4 -15.0 [expr {$y_bus - 0.25}] [expr {$trunk(out) + 0.2}] [expr {$y_bus + 0.25}]
 
 # ports
-proc pin {net layer x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-    port make
+proc pin_at {net layer x y} {
+    pin $net $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
-pin inp m2 [expr {-$edge + 0.2}] [pad_y pair top]
-pin inn m2 [expr {$edge - 0.2}] [pad_y pair bottom]
-pin vbp m3 $trunk(vbp) $y_e
-pin out m3 $trunk(out) [expr {$y_bus + 1.0}]
-pin vdd m1 -$ring_x $nwell_top
-pin vss m1 -$ring_x $psub_bottom
+pin_at inp m2 [expr {-$edge + 0.2}] [pad_y pair top]
+pin_at inn m2 [expr {$edge - 0.2}] [pad_y pair bottom]
+pin_at vbp m3 $trunk(vbp) $y_e
+pin_at out m3 $trunk(out) [expr {$y_bus + 1.0}]
+
+# supplies along the top and bottom of the rings
+pin vdd m1 [expr {-$ring_x - 0.2}] [expr {$nwell_top - 0.2}] [expr {$ring_x + 0.2}] [expr {$nwell_top + 0.2}]
+pin vss m1 [expr {-$ring_x - 0.2}] [expr {$psub_bottom - 0.2}] [expr {$ring_x + 0.2}] [expr {$psub_bottom + 0.2}]
 
 select top cell
 gds write buffer_ota
