@@ -18,10 +18,18 @@ xmnd1 dn d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xmnd2 dn up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switches
-* the vref switch has only vdd - 0.6 V of gate drive, so it is the wide one. at ss, 1.62 V,
-* -40 C and 4 uA they are 72.6 and 74.3 ohm, about 0.05 % of a 2r leg
-xmup leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmdn leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 6.5 um fingers, between the 5.05 and 7 um bins. the vref switch has only vdd - 0.6 V of gate
+* drive, so it has six fingers to the vss switch's three. at fs, 1.62 V, 85 C, the slowest
+* corner, they are 64 and 51 ohm at 4.7 ua, 0.050 and 0.040 % of a 2r leg.
+* ad, as, pd and ps share each device's drawn strips out evenly among its fingers
+xmup_0 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
+xmup_1 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
+xmup_2 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
+xmup_3 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
+xmup_4 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
+xmup_5 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
+xmdn_0 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.387 as=1.387 pd=9.093 ps=9.093
+xmdn_1 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.387 as=1.387 pd=9.093 ps=9.093
+xmdn_2 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.387 as=1.387 pd=9.093 ps=9.093
 
-cw_leg leg vss 5f $ wire load estimate
 .ends ladder_switch
