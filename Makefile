@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/top_stimulus.spice benches/settle_stimulus.spice benches/supply_stimulus.spice
-LAYOUTS := buffer_ota bias_core
+LAYOUTS := buffer_ota bias_core r2r_ladder
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CI_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,fs_hot_low
@@ -10,7 +10,7 @@ CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss
 JOBS ?= 8
 FIXED_GATE := 1.2493
 
-.PHONY: all layout plots test pytest signoff crossings headroom nulling inl-mismatch model-sweep datasheet clean
+.PHONY: all layout plots test pytest signoff crossings headroom nulling inl-mismatch ladder-gradient model-sweep datasheet clean
 
 all: cells/buffer_ota.spice build/dac8_ctrl.spice build/model/dac8.osdi $(STIMULI) layout
 
@@ -49,6 +49,8 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+build/layout/r2r_ladder.gds: layout/r2r_order.tcl
 
 # committed pictures of the drawn core
 plots: $(LAYOUTS:%=doc/plots/%.png)
@@ -92,6 +94,12 @@ nulling: all build/buffer_ota_fixed_gate.spice
 build/buffer_ota_fixed_gate.spice: cells/buffer_ota.spice
 	mkdir -p build
 	sed -e '/^xm8 /d' -e '/^xm10 /d' -e '/^xm11_/d' -e 's/^\.ends buffer_ota/vgate vz vss $(FIXED_GATE)\n&/' $< > $@
+
+# dnl at the major carries of the extracted ladder under a 0.5 % length gradient, in the drawn
+# unit order and in the schematic's; runs outside CI
+ladder-gradient: build/layout/r2r_ladder.gds
+	signoff extract signoff/r2r_ladder.toml r2r_ladder
+	$(PYTHON) scripts/ladder_gradient.py build/extracted/r2r_ladder.spice --out build/ladder_gradient
 
 # the model over all codes at each corner of a model run, and the datasheet plots from a
 # sign-off run; both run outside CI
