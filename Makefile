@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/top_stimulus.spice benches/settle_stimulus.spice benches/supply_stimulus.spice
-LAYOUTS := buffer_ota bias_core
+LAYOUTS := buffer_ota bias_core gain_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CI_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,fs_hot_low
