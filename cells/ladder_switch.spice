@@ -19,17 +19,16 @@ xmnd2 dn up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * switches
 * 6.5 um fingers, between the 5.05 and 7 um bins. the vref switch has only vdd - 0.6 V of gate
-* drive, so it has six fingers to the vss switch's three. at fs, 1.62 V, 85 C, the slowest
-* corner, they are 64 and 51 ohm at 4.7 ua, 0.050 and 0.040 % of a 2r leg.
+* drive, so it has four fingers to the vss switch's two. at ss, 1.62 V, -40 C and 3.8 ua they
+* are 69 and 52 ohm, 0.044 and 0.033 % of a 2r leg. hot they rise, the vref switch to 96 ohm
+* (0.076 %) at fs, 1.62 V, 85 C; six and three fingers held that too, but put half as much
+* again of gate charge into the legs at every code change
 * ad, as, pd and ps share each device's drawn strips out evenly among its fingers
-xmup_0 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
-xmup_1 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
-xmup_2 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
-xmup_3 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
-xmup_4 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
-xmup_5 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.387 pd=6.83 ps=9.093
-xmdn_0 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.387 as=1.387 pd=9.093 ps=9.093
-xmdn_1 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.387 as=1.387 pd=9.093 ps=9.093
-xmdn_2 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.387 as=1.387 pd=9.093 ps=9.093
+xmup_0 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.544 pd=6.83 ps=10.225
+xmup_1 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.544 pd=6.83 ps=10.225
+xmup_2 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.544 pd=6.83 ps=10.225
+xmup_3 leg up vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=1.544 pd=6.83 ps=10.225
+xmdn_0 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=2.016 pd=6.83 ps=13.62
+xmdn_1 leg dn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.073 as=2.016 pd=6.83 ps=13.62
 
 .ends ladder_switch

@@ -119,12 +119,14 @@ set x_up 7.75
 hbar m2 [left 4] $x_up 6.6 0.26
 vbar m2 $x_up 6.6 8.075 0.26
 
-# switches in 6.5 um fingers, three for dn and six for up
+# switches in 6.5 um fingers, two for dn and four for up
 set y_sw 4.55
 set x_dn_sw 9.8
 set x_up_sw 12.9
-device xmdn $x_dn_sw $y_sw 0 nfet_01v8_lvt w 6.5 l 0.15 nf 3 guard 0
-device xmup $x_up_sw $y_sw 0 nfet_01v8_lvt w 6.5 l 0.15 nf 6 guard 0
+set nf_dn 2
+set nf_up 4
+device xmdn $x_dn_sw $y_sw 0 nfet_01v8_lvt w 6.5 l 0.15 nf $nf_dn guard 0
+device xmup $x_up_sw $y_sw 0 nfet_01v8_lvt w 6.5 l 0.15 nf $nf_up guard 0
 
 proc strip {x nf k} {
     expr {$x + ($k - $nf / 2.0) * 0.48}
@@ -143,16 +145,15 @@ proc gate_c {x nf y_top y_bottom} {
 }
 set pad_top [expr {$y_sw + 3.25 + 0.275}]
 set pad_bottom [expr {$y_sw - 3.25 - 0.275}]
-set c_dn [gate_c $x_dn_sw 3 $pad_top $pad_bottom]
-set c_up [gate_c $x_up_sw 6 $pad_top $pad_bottom]
+set c_dn [gate_c $x_dn_sw $nf_dn $pad_top $pad_bottom]
+set c_up [gate_c $x_up_sw $nf_up $pad_top $pad_bottom]
 
 hbar m1 $x_dn $c_dn 5.44 0.2
 hbar m2 $x_up $c_up $pad_top 0.26
 via1 $c_up $pad_top
 
 # m2 bars across the strips, source and leg rows in turn, with a via on every strip of the
-# bar's net. the 19 licon contacts of a strip dominate the series resistance, which comes to
-# about 7 ohm for the up switch and 14 ohm for the dn switch
+# bar's net. the 19 licon contacts of a strip dominate the series resistance
 set levels {}
 for {set j 0} {$j <= 10} {incr j} {
     lappend levels [expr {$y_sw - 3.0 + 0.6 * $j}]
@@ -162,21 +163,21 @@ set x_leg 15.0
 for {set j 0} {$j <= 10} {incr j} {
     set y [lindex $levels $j]
     if {$j % 2 == 0} {
-        hbar m2 [expr {$x_vss - 0.3}] [expr {[strip $x_dn_sw 3 2] + 0.13}] $y 0.4
-        foreach k {0 2} {
-            via1 [strip $x_dn_sw 3 $k] $y
+        hbar m2 [expr {$x_vss - 0.3}] [expr {[strip $x_dn_sw $nf_dn $nf_dn] + 0.13}] $y 0.4
+        for {set k 0} {$k <= $nf_dn} {incr k 2} {
+            via1 [strip $x_dn_sw $nf_dn $k] $y
         }
-        hbar m2 [expr {[strip $x_up_sw 6 0] - 0.16}] [expr {[strip $x_up_sw 6 6] + 0.16}] $y 0.4
-        foreach k {0 2 4 6} {
-            via12 [strip $x_up_sw 6 $k] $y
+        hbar m2 [expr {[strip $x_up_sw $nf_up 0] - 0.16}] [expr {[strip $x_up_sw $nf_up $nf_up] + 0.16}] $y 0.4
+        for {set k 0} {$k <= $nf_up} {incr k 2} {
+            via12 [strip $x_up_sw $nf_up $k] $y
         }
     } else {
-        hbar m2 [expr {[strip $x_dn_sw 3 1] - 0.13}] $width $y 0.4
-        foreach k {1 3} {
-            via1 [strip $x_dn_sw 3 $k] $y
+        hbar m2 [expr {[strip $x_dn_sw $nf_dn 1] - 0.13}] $width $y 0.4
+        for {set k 1} {$k <= $nf_dn} {incr k 2} {
+            via1 [strip $x_dn_sw $nf_dn $k] $y
         }
-        foreach k {1 3 5} {
-            via1 [strip $x_up_sw 6 $k] $y
+        for {set k 1} {$k <= $nf_up} {incr k 2} {
+            via1 [strip $x_up_sw $nf_up $k] $y
         }
     }
 }
@@ -206,8 +207,8 @@ label dn c m1
 # ports, leg as a spine on the right edge and vref as a strap over the up switch
 set leg_low [expr {[lindex $levels 1] - 0.2}]
 set leg_high [expr {[lindex $levels 9] + 0.2}]
-set vref_left [expr {[strip $x_up_sw 6 0] - 0.2}]
-set vref_right [expr {[strip $x_up_sw 6 6] + 0.2}]
+set vref_left [expr {[strip $x_up_sw $nf_up 0] - 0.2}]
+set vref_right [expr {[strip $x_up_sw $nf_up $nf_up] + 0.2}]
 pin d m2 0 4.93 0.5 5.22
 pin leg m2 [expr {$x_leg - 0.3}] $leg_low $width $leg_high
 pin vref m3 $vref_left 0 $vref_right $height
