@@ -329,6 +329,10 @@ def ladder_response(freq, rlad, cunit, clad):
 def fit_ladder_charge(freq, responses, rlad, high=LADDER_BITS_HIGH):
     """Unit capacitance and the extra capacitance on lad that fit each bit's response at lad,
     with each bit fed alone. A coarse grid, then a simplex search from its best point."""
+    # each bit's error counts by its weight, because the drawn ladder's wiring couples the
+    # low bits' nodes to lad by a few tenths of a femtofarad, which the lumped ladder cannot
+    # hold, and a bit's share of the output is its weight
+    weights = 2.0 ** np.arange(8) / 256
     freq = np.asarray(freq, dtype=float)
     responses = np.asarray(responses, dtype=complex)
     if responses.shape != (len(freq), 8) or not np.all(np.isfinite(responses)):
@@ -340,7 +344,8 @@ def fit_ladder_charge(freq, responses, rlad, high=LADDER_BITS_HIGH):
 
     def misfit(cunit, clad):
         found, _ = ladder_response(freq[band], rlad, cunit, clad)
-        return float(np.sqrt(np.mean(np.abs(found - measured) ** 2)))
+        error = np.sum(np.abs(found - measured) ** 2 * weights ** 2, axis=1)
+        return float(np.sqrt(np.mean(error) / np.sum(weights ** 2)))
 
     units, extras = np.geomspace(5e-15, 500e-15, 25), np.geomspace(0.5e-15, 500e-15, 25)
     _, cunit, clad = min((misfit(cunit, clad), cunit, clad) for cunit in units for clad in extras)

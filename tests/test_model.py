@@ -1214,6 +1214,22 @@ def test_ladder_charge_fit_is_relative_to_each_bit_at_dc():
     assert found["clad"] == near(53e-15, 0.03)
 
 
+def test_ladder_charge_fit_holds_the_upper_bits_beside_a_coupled_bit_0():
+    responses, _ = model.ladder_response(FREQ, RLAD, 53e-15, 15e-15)
+    coupled = responses.copy()
+    coupled[:, 0] += 256 * 1j * 2 * np.pi * FREQ * RLAD * 0.3e-15
+    found = model.fit_ladder_charge(FREQ, coupled, RLAD)
+    assert found["cunit"] == near(53e-15, 0.03)
+    assert found["clad"] == near(15e-15, 0.03)
+
+
+def test_ladder_charge_fit_rejects_bit_7_at_half_its_response():
+    responses, _ = model.ladder_response(FREQ, RLAD, 53e-15, 15e-15)
+    responses[:, 7] = 1 + (responses[:, 7] - 1) / 2
+    with pytest.raises(ValueError, match="no ladder capacitance"):
+        model.fit_ladder_charge(FREQ, responses, RLAD)
+
+
 @pytest.mark.parametrize("garble", [np.conj, lambda responses: responses[:, ::-1]])
 def test_ladder_charge_fit_rejects_responses_that_fit_no_ladder(garble):
     responses, _ = model.ladder_response(FREQ, RLAD, 53e-15, 15e-15)
