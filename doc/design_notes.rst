@@ -2,9 +2,11 @@ Design notes
 ============
 
 These notes keep the runs that back the design choices and the failures met on the way, each with
-its cause and fix. The buffer_ota and bias_core cells are drawn, and every ``signoff sim`` run on
-``signoff/dac8.toml`` below simulates their extraction, with the ladder, switches, gain network and
-register from their schematics. Runs with ``--schematic`` use the schematics throughout. Runs named
+its cause and fix. Every analog block is drawn. Runs on ``signoff/dac8.toml`` before commit
+7620a26 simulate the extracted buffer_ota and bias_core with the ladder, switches and gain network
+from their schematics, and runs from that commit on simulate all five blocks from their extraction.
+The register is simulated from its typed-out kit cells throughout. Runs with ``--schematic`` use
+the schematics throughout. Runs named
 scratch were plain ngspice decks or copies of the project outside the repository, with the same
 model files, and are not repeated by CI. Unless a run names another commit, it was made on commit
 5ed5255.
@@ -524,9 +526,9 @@ of that name in ``benches/crossings.toml``. On commit 1b1d333 every one of the 2
 Without mismatch the largest DNL steps at the other corners, about 0.09 to 0.11 LSB, fall where bit
 0 toggles under many set bits. They come mostly from the 100 ohm reference source, whose drop
 changes with the current that the code draws: a tt gain 1 deck of the first cut run in scratch with
-the source at 1 mohm had its largest DNL step at 0.038 LSB. The switches, in a scratch operating
-point at ss_cold with 4 uA through each, are 72.6 ohm (to the reference) and 74.3 ohm (to ground),
-about 0.05 % of a 2R leg.
+the source at 1 mohm had its largest DNL step at 0.038 LSB. The drawn switches (four and two
+6.5 um fingers) are 68.8 ohm to the reference and 51.8 ohm to ground at ss_cold with 3.8 uA through
+each, 0.044 % and 0.033 % of a 2R leg (``signoff sim signoff/ladder_switch.toml switch_ron``).
 
 Linearity bench CPU time
 ------------------------
@@ -780,10 +782,18 @@ as the design review records.
 Drawn core
 ----------
 
-buffer_ota and bias_core are Magic Tcl scripts in ``layout/`` that place the kit's device
-generators (``make layout`` writes the GDS into ``build/layout``). Each has its own analog
-configuration, whose row simulates the extracted cell with its neighbours from their schematics,
-and whose DRC (KLayout's deck and Magic's full rules) and LVS must pass.
+Every analog block is a Magic Tcl script in ``layout/`` that places the kit's device generators
+(``make layout`` writes the GDS into ``build/layout``). The scripts source ``layout/primitives.tcl``,
+which holds the drawing steps that they share: rectangles, vias, tap bands and rings, a
+generator's device at a given origin, and a pin. Each cell has its own analog configuration, whose
+rows simulate the extracted cell with its neighbours from their schematics, and whose DRC
+(KLayout's deck and Magic's full rules) and LVS must pass. Every port is a pin shape made with
+``port make``, and vdd and vss are metal-1 pins along each cell's rails or rings (finding SR12).
+Read back from the GDS of commit 7620a26 with KLayout (scratch script), the pin layers hold one
+shape a port in every cell: buffer_ota inp and inn on metal 2, out and vbp on metal 3; bias_core
+vbp on metal 3; r2r_ladder leg0 to leg7, term and lad on metal 2; ladder_switch d and leg on metal
+2, vref on metal 3; gain_network out and range on metal 3, fb on metal 4; vdd and vss on metal 1
+in each. The ladder's inner nets and the switch's gates carry labels without pins.
 
 .. list-table::
    :header-rows: 1
@@ -806,6 +816,200 @@ and whose DRC (KLayout's deck and Magic's full rules) and LVS must pass.
        and n-tap ring.
      - 1121
      - 90
+   * - r2r_ladder
+     - 25 straight units of 1.41/311 and a dummy at each end in one row at a 2.7 um pitch, every
+       unit in one orientation with identical heads, in the weighted-centroid order below.
+       Substrate ring.
+     - 27028
+     - 165
+   * - ladder_switch
+     - The inverter and the break-before-make gates in one row of single fingers, the switches in
+       6.5 um fingers (four to vref, two to vss) with an m2 bar on every strip row. Rails at the
+       top (vdd) and bottom (vss), so that the column mirrors every other copy. vref is a metal-3
+       strap from the bottom edge to the top.
+     - 143
+     - 39
+   * - gain_network
+     - Rtop and Rbot as snakes of eight 39.54 um fingers (311 um extracted) side by side in one
+       orientation, a dummy snake each side, heads at the bottom. Ctop a 12.1 um MIM square with
+       its bottom plate on out, the low-impedance node. Substrate ring, n-well ring round the
+       range inverter's PMOS.
+     - 5199
+     - 59
+
+The areas and wiring capacitances come from ``signoff run`` on each cell's configuration on commit
+7620a26. The three cells drawn last have these rows of their own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - fs_hot_low
+   * - r2r_ladder
+     - ladder_dnl, at lad through the nine switch schematics, codes 16 to 239 (LSB)
+     - 0.15
+     - 0.096
+     - 0.088
+     - 0.109
+     - 0.108
+     - 0.109
+   * - r2r_ladder
+     - ladder_resistance, output resistance against one kit unit at tt (%)
+     - 12.5
+     - 0.026
+     -
+     -
+     -
+     -
+   * - ladder_switch
+     - switch_ron, the worse switch against its 2R leg (%)
+     - 0.07
+     - 0.039
+     - 0.044
+     - 0.044
+     - 0.054
+     - 0.076
+   * - ladder_switch
+     - switch_bbm, threshold less the highest level both gates reach together (V)
+     - at least 0.1
+     - 0.383
+     - 0.568
+     - 0.209
+     - 0.275
+     - 0.355
+   * - gain_network
+     - divider_ratio, gain-2 ratio error, worse of codes 16 and 239 (%)
+     - 0.1
+     - 0.054
+     - 0.049
+     - 0.060
+     - 0.071
+     - 0.084
+   * - gain_network
+     - rtop_resistance, against one kit unit at tt (kohm)
+     - 62.9 to 80.9
+     - 71.9
+     -
+     -
+     -
+     -
+
+switch_ron is a row at ss_cold alone, because the specification sizes every switch against the
+ladder's matching at 1.62 V, slow, -40 C. Its other figures come from ``signoff sim
+signoff/ladder_switch.toml switch_ron`` at all five corners, where fs_hot_low gives 0.076 %, above
+the 0.07 % of a 2R leg's mismatch sigma. The ladder's DNL row takes 0.15 LSB, what is left of the
+0.5 LSB limit after three sigma of the units' mismatch at code 128 (0.34 LSB). Its worst steps
+(code 225) are bit 0 toggling under many set bits, from the reference's 100 ohm. The absolute rows
+hold the drawn length, which LVS does not compare (finding SR14): the kit's res-high and res-low
+files move res_high_po by +-0.125 (``res_high_po__var``), and the kit's unit of 1.41/311 is 71.90
+kohm at tt. The planted faults ``ladder_series_digits`` (series unit behind bit 7 drawn at 131 um)
+and ``divider_short_fingers`` (divider fingers at 29.54 um) are caught by ladder_dnl (44.0 LSB) and
+by rtop_resistance (53.5 kohm). Across 30 mismatch samples at tt (scratch run of the divider bench),
+the gain-2 ratio error reached 0.191 % and 7 samples exceeded 0.1 % (sigma about 0.07 %), from the
+units' own mismatch. That spread is a gain error of at most half an LSB at full scale, and no row
+of the specification bounds gain error.
+
+Ladder unit order
+~~~~~~~~~~~~~~~~~
+
+A symmetric bit-7 leg does not cancel a gradient, because the series unit behind that leg (xs6)
+carries the same weight with the other sign (finding SR13). With ideal switches the DNL at code
+128 moves by -63.71 LSB per unit fractional change in each of bit 7's two units, +63.71 in xs6,
++16.22 in each of bit 6's and +15.64 in xs5. ``layout/r2r_order.py`` solves the ideal ladder for
+every unit's sensitivity at the seven major carries (codes 2 to 128) and searches for the order in
+which the sensitivities weighted by position sum to zero at every carry. It writes the order to
+``layout/r2r_order.tcl``, which the layout script reads and pytest compares with the generator's
+output. ``make ladder-gradient`` scales each unit of the extracted ladder by a linear length
+gradient of 0.5 % end to end, in both directions, and the same gradient in the schematic's order,
+and gives the DNL at the carries at tt with the switch schematic and an ideal reference (commit
+7620a26):
+
+.. list-table:: DNL at the major carries under a 0.5 % gradient (LSB)
+   :header-rows: 1
+
+   * - Order, gradient
+     - 2
+     - 4
+     - 8
+     - 16
+     - 32
+     - 64
+     - 128
+   * - none
+     - 0.0005
+     - -0.0000
+     - -0.0010
+     - -0.0029
+     - -0.0067
+     - -0.0144
+     - -0.0301
+   * - drawn, rising
+     - 0.0005
+     - -0.0000
+     - -0.0010
+     - -0.0029
+     - -0.0067
+     - -0.0144
+     - -0.0301
+   * - drawn, falling
+     - 0.0005
+     - -0.0000
+     - -0.0010
+     - -0.0029
+     - -0.0067
+     - -0.0144
+     - -0.0301
+   * - schematic order, rising
+     - -0.0011
+     - 0.0016
+     - 0.0058
+     - 0.0127
+     - 0.0240
+     - 0.0422
+     - 0.0696
+   * - schematic order, falling
+     - 0.0022
+     - -0.0016
+     - -0.0078
+     - -0.0185
+     - -0.0375
+     - -0.0714
+     - -0.1295
+
+In the drawn order the gradient moves no carry by as much as 0.0001 LSB. The -0.030 LSB at code 128 without a
+gradient comes from the switches' on-resistance, which adds to every leg but to no series unit.
+
+Switch wiring resistance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction is capacitance only, so the wiring in series with each switch is worked out from
+Magic's SKY130 sheet and contact values (li 12.8, m1 and m2 0.125, m3 0.047 ohm/sq; licon 185,
+mcon 9.3, via1 4.5, via2 3.41 ohm) and the contacts counted in the GDS. A 6.5 um strip has 19
+licon, 18 mcon and 6 via1, 11.0 ohm (11.15 ohm on a leg strip). The vref switch's three vref strips
+carry a quarter, a half and a quarter of its current (4.1 ohm) and its two leg strips half each
+(5.6 ohm), with about 0.4 ohm in its via2, metal-3 strap and m2 bars, 10.1 ohm in all. The vss
+switch has two vss strips at half each (5.5 ohm), one leg strip with all of it (11.15 ohm) and
+about 1.6 ohm in the vss spine, its vias to the rail and the bars, 18.3 ohm in all. With the
+on-resistance at ss_cold that gives 78.9 ohm (0.050 % of a 2R leg) and 70.1 ohm (0.044 %), and at
+fs_hot_low 105.8 ohm (0.084 %) and 94.6 ohm (0.075 %). The licon contacts set most of it. The vref
+strap of the nine-switch column is 2.32 um of metal 3 over about 83 um, 1.7 ohm, and 9 x 4.7 uA
+fed from one end leave the far switch about 40 uV low, 0.02 LSB.
+
+Floorplan
+~~~~~~~~~
+
+The register on the left drives the column of nine switches (pitch 9.2 um, every other copy
+mirrored top to bottom so that rails and wells meet), whose d pins face it on metal 2. The leg pins
+leave each switch on its right edge on metal 2 toward the ladder, whose leg and term pins are on
+its left edge (the odd legs near the top, the even legs and term near the bottom, where the series
+chain turns). lad leaves the ladder's right edge near the top toward the buffer, and the gain
+network's out and fb pins face the buffer on its right edge, with range on its left.
 
 Rows on the schematic against the extracted core, from ``signoff sim signoff/dac8.toml settle loop
 startup supply offset`` with and without ``--schematic`` on commit 5ed5255 (offset with 50
@@ -972,12 +1176,15 @@ range uses blended values: gm1, Rz, gm6 and c2 move from their mid-scale fits to
 with the second stage's triode shape, and stop at 1.31 times that step below the code-16 output
 level (37.5 mV in gain 1 lies there), so the model's small-signal response below code 16 in gain 2
 is an extrapolation. The ladder's units are lumped, half their capacitance at each end, which fits
-each bit's response from dc to 30 MHz within about 1 % rms. The bias core is not modelled, so the
+the bits' responses from dc to 30 MHz within about 1 % rms, each bit's error counted by its weight.
+The drawn ladder's wiring couples the low bits' nodes to lad by 0.2 to 3.4 fF, which the lumped
+ladder cannot hold: at 28 MHz bit 0's response at lad is 1.85 times its dc weight against 0.14 on
+the schematic (model bench at tt on commit f0ab49f), and a fit that counted every bit alike missed
+by 24 %. Bit 0 is 1/256 of the output, so the fit now counts each bit by its share. The bias core is not modelled, so the
 model holds the tail and output-source currents of the operating point at every instant.
 
 The ``model`` bench (``benches/model.py``) runs at each corner through the corner's header and the
-netlists that sign-off gives it, the extracted buffer_ota and bias_core and the other blocks from
-their schematics. It takes every parameter from these block runs, and no step or other event that
+netlists that sign-off gives it, the five extracted analog blocks. It takes every parameter from these block runs, and no step or other event that
 it compares enters a fit:
 
 .. list-table::
@@ -1370,3 +1577,57 @@ Icarus ahead of the analog time
    with warnings of time reversal. Fix: the logic deck's maximum step is the ``d_cosim`` delay,
    1 ns. An Icarus run that cannot open its compiled register leaves ngspice exiting with 0 and
    the outputs at 0, so the bench fails unless the register's start message is seen.
+
+Ladder fit void on the drawn ladder
+   With the drawn ladder and switches, the model bench at tt stopped with "no ladder capacitance
+   fits the bit responses within 5 % (0.244)". Cause: wiring between the ladder's nets (lad to mt
+   3.4 fF, lad to n5 2.7 fF, lad to m0 0.5 fF) carries the low bits' nodes straight to lad, so bit
+   0's response at 28 MHz was 1.85 times its dc weight, and the fit counted that error as fully as
+   bit 7's. Fix: each bit's error counts by the bit's weight. At tt the fit then gives cunit 46.3
+   fF and clad 22 fF, against 46.7 and 0.6 fF on the schematic, where clad takes lad's wiring, and
+   misses by 1.1 % at ss_cold.
+
+Model agreement at the carry with wide switches
+   Switches of six and three 6.5 um fingers, drawn so that every corner held 0.07 % of a 2R leg,
+   took the model's agreement on the step from 120 to 136 and back in gain 2 to 15.3 % at ss_cold
+   (model bench on commit f0ab49f), over its 15 % limit, where the run of commit 5f216ca with the
+   ladder, switches and gain network from their schematics gave 12.6 %. The transistors' fall took
+   0.211 us and the model's 0.179 us. In scratch runs at ss_cold the old switch schematic (24 and
+   9 um) with the other blocks drawn gave 13.7 %, the wide switches from their schematic 15.0 %,
+   and the gain network from its schematic 14.4 %. With ideal switches in place of the drawn ones
+   (scratch deck), the output's undershoot after the fall was 3.85 mV against 4.41 mV with them
+   and 3.34 mV on the model, so the switches' gate charge adds to an undershoot that the model
+   already holds short. Fix: four and two fingers, which meet the specification's condition at
+   ss_cold with 0.044 % and give 14.3 % (transistors 0.209 us, model 0.179 us). The figure sits on
+   an undershoot that peaks near the 2.3 mV band, so the model's settling time on this step
+   moves by up to half when one model parameter moves by 20 % (scratch runs of the model's step
+   deck at ss_cold: Cc, Rz, Ctop, cunit and the tail current). The model's undershoot at this step is an open point of the model.
+
+Resistor units at the generator's pitch
+   Units placed at the res_high_po generator's own pitch (1.89 um) left 0.08 um between their rpm
+   layers, whose spacing rule is 0.84 um. Fix: the ladder's units at a 2.7 um pitch.
+
+Divider snake short
+   A snake of eight 38.875 um fingers extracted as 306.63 um, because the generator's bends count
+   short. Fix: 39.54 um fingers, which extract as 311.01 um, the ladder's unit.
+
+Minimum metal areas
+   The unused gate pads of single-finger devices (gain network and switch) and the metal-3 landing
+   of fb's via stack were below the minimum areas of metal 1 and metal 3 in both DRC decks. Fix:
+   the pads widened to 0.4 um or joined in metal 1, and a 0.7 um metal-3 pad under fb's stack.
+
+Switch spacing rules
+   The first switch drawing broke nwell.1 (an n-well strip 0.77 um tall under the vdd tap), m1.2
+   (the dn gate wire 0.135 um from a via pad) and m3.1 (0.2 um stubs at metal-3 corners). Fix: the
+   strip 0.9 um tall, the gate wire 0.2 um wide, and metal-3 wires run half a width past each
+   corner. With nf above 1 the kit's generator puts the gate pads alternately at the bottom and
+   the top, so each switch's gate is a metal-1 loop round both rows of pads.
+
+Stacked switches
+   Three copies of the switch, the middle one mirrored, left the li of the bottom tap bands 0.08 um
+   apart where two vss rails met (scratch check of the column with Magic and KLayout). Fix: the
+   tap's li runs to the cell's edge, so neighbours merge.
+
+Control loop of operating points
+   Each ``op`` in the ladder bench's loop made a new plot, so the loop's own vectors were no longer
+   found. Fix: the loop keeps its plot's name and returns to it after each ``op``.

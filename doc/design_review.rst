@@ -297,6 +297,29 @@ with its own decks re-run under mismatch, at other seeds and cold at the high su
      - Each step is judged against the operating point at its final code, and an output still
        outside the band at the end of its window fails the run.
      - pytest of the settling measure with a flat waveform
+   * - SR12
+     - The drawn cells had labels but no pin shapes, and their supplies only as labels on the
+       tap rings, so a level above or a LEF could not find them.
+     - minor
+     - Every port of the five drawn cells is a pin shape made with ``port make``, and vdd and
+       vss are metal-1 pins along the cells' rings or rails.
+     - the cells' GDS, read back for pin layers (design notes), and their LVS
+   * - SR13
+     - A ladder drawn with a symmetric bit-7 leg does not cancel a gradient, because the series
+       unit behind that leg carries the same weight with the other sign. At code 128 the DNL
+       moves by -63.7 LSB per unit fractional change in each of bit 7's units, +63.7 in s6,
+       +16.2 in each of bit 6's and +15.7 in s5 (ideal switches). Orders that follow the
+       symmetric rule gave up to 0.20 LSB with a 0.5 % gradient.
+     - serious
+     - The unit order is a weighted centroid, computed from the sensitivities at the seven major
+       carries by the script that the layout reads.
+     - ``make ladder-gradient`` on the extracted ladder (design notes), pytest of the order
+   * - SR14
+     - LVS does not compare resistor bodies, and every ladder and divider row is a ratio, so a
+       length error common to every unit passes LVS and every row.
+     - moderate
+     - One absolute row on a resistance in each resistor cell's configuration.
+     - ``ladder_resistance`` and ``rtop_resistance`` rows
 
 Findings covered by the model, the register checks and the flow
 ---------------------------------------------------------------
