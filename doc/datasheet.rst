@@ -7,15 +7,15 @@ transceiver. A register takes the code and the range at a clock edge. Each code 
 2R leg of a res_high_po ladder between a 0.6 V reference and ground through NMOS switches, and a
 two-stage Miller OTA buffers the ladder output at a gain of 1 or 2 into a 2 pF load. The OTA's
 zero-nulling resistor is a triode NMOS whose gate is set by a replica branch on a constant-gm
-bias, so that the nulling zero follows process and supply. The buffer and its bias core are drawn
-and are characterised from their extracted layout.
+bias, so that the nulling zero follows process and supply. Every analog block is drawn and is
+characterised from its extracted layout.
 
-Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 70ffa0b on 2026-12-26
+Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 4164e31 on 2026-12-26
 (``signoff run signoff/dac8.toml``, its ``spec/values.csv`` and run folders), unless a table says
 otherwise. Each figure is marked with its source:
 
-* extracted: buffer_ota and bias_core simulated from their extracted layout, with the ladder,
-  switches, gain network and register from their schematics and estimated wire loads,
+* extracted: the ladder, switches, gain network, buffer and bias core simulated from their
+  extracted layout, with estimated wire loads between them and the register from its kit cells,
 * schematic: every block from its schematic,
 * model: the Verilog-A model ``model/dac8.va`` with parameters taken at the same corner.
 
@@ -160,35 +160,35 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - gain 1
      - 0.087
      - 0.096
-     - 0.107
+     - 0.108
      - LSB
      - extracted
    * - DNL
      - gain 2
-     - 0.087
+     - 0.088
      - 0.096
      - 0.110
      - LSB
      - extracted
    * - INL, endpoint
      - gain 1
-     - 0.111
-     - 0.126
-     - 0.406
+     - 0.114
+     - 0.129
+     - 0.411
      - LSB
      - extracted
    * - INL, endpoint
      - gain 2
-     - 0.091
      - 0.095
-     - 0.205
+     - 0.099
+     - 0.196
      - LSB
      - extracted
    * - INL, endpoint, across mismatch
      - 20 mismatch samples at fs_hot_low, both gains, worst
      - 
      - 
-     - 0.509
+     - 0.589
      - LSB
      - extracted
    * - monotonic with DNL within 0.5 LSB
@@ -208,43 +208,43 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
    * - settling to 2.3 mV
      - step 16 to 239 and back, gain 2, worse edge
      - 0.302
-     - 0.373
-     - 0.449
+     - 0.375
+     - 0.454
      - us
      - extracted
    * - phase margin
      - codes 16, 128 and 239, both gains, worst
-     - 63.7
-     - 69.2
+     - 64.1
+     - 69.4
      - 
      - deg
      - extracted
    * - loop crossover
      - code 128, gain 1
      - 5.18
-     - 6.93
-     - 8.85
+     - 6.94
+     - 8.89
      - MHz
      - extracted
    * - loop crossover
      - code 128, gain 2
      - 2.55
-     - 3.41
-     - 4.37
+     - 3.42
+     - 4.38
      - MHz
      - extracted
    * - start-up
      - after the supply reaches 1.62 V on a 10 us ramp from 0 V, code 128
      - 0.01
      - 1.05
-     - 1.84
+     - 1.85
      - us
      - extracted
    * - start-up from a dead core
      - supply at its full value, core released from vbp at vdd and vbn at 0 V, code 128
-     - 0.266
-     - 0.343
-     - 0.445
+     - 0.286
+     - 0.342
+     - 0.446
      - us
      - extracted
    * - supply current
@@ -256,28 +256,28 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - extracted
    * - INL through the register
      - eight loaded codes from 16 to 239, both gains
-     - 0.034
-     - 0.063
-     - 0.347
+     - 0.035
+     - 0.064
+     - 0.350
      - LSB
      - extracted
    * - step error through the register
      - against 2.344 mV and 4.688 mV
-     - 0.274
+     - 0.273
      - 0.293
-     - 0.310
+     - 0.305
      - %
      - extracted
    * - model settling against the transistors
      - the settling step above, worse edge
-     - 6.9
-     - 8.0
-     - 9.8
+     - 2.4
+     - 2.4
+     - 10.7
      - %
      - model and extracted
 
 The settling minimum is the smallest worse edge over the corners (ff_hot). The single fastest
-edge is at ff_hot, 0.275 us. The start-up branch's kick node, with the core running at -40 C and
+edge is at tt, 0.252 us. The start-up branch's kick node, with the core running at -40 C and
 1.98 V, where its pull-up is strongest, sits at 7.9 to 9.7 mV over the five processes (extracted). Supply current
 is given at tt only, as the specification states it. The supply current at ff_hot, where no limit
 applies, was not part of the run.
@@ -306,10 +306,19 @@ Register timing and area
      - 8537 um2
    * - bias_core area
      - drawn
-     - 1121 um2
+     - 1137 um2
+   * - r2r_ladder area
+     - drawn
+     - 27028 um2
+   * - ladder_switch area, one of nine
+     - drawn
+     - 143 um2
+   * - gain_network area
+     - drawn
+     - 5199 um2
 
 The register's figures come from ``flow/run.py`` in the same CI run. The areas come from the
-analog configurations ``signoff/buffer_ota.toml`` and ``signoff/bias_core.toml`` in that run.
+analog configuration of each cell in that run.
 
 Model
 -----
@@ -342,50 +351,50 @@ Its figures from the same sign-off run:
      - ff_hot_low
      - fs_hot_low
    * - settling against the transistors, 16 to 239 and back, gain 2 (%)
-     - 8.0
+     - 2.4
+     - 10.7
+     - 6.4
+     - 7.7
      - 9.3
-     - 6.9
-     - 8.1
-     - 9.8
    * - the same step in gain 1 (%)
-     - 2.3
-     - 12.4
-     - 4.1
-     - 3.8
-     - 6.5
+     - 1.7
+     - 7.7
+     - 4.0
+     - 3.6
+     - 6.4
    * - 120 to 136 and back across the major carry, gain 2 (%)
-     - 8.0
-     - 12.6
-     - 5.2
-     - 7.1
-     - 6.0
+     - 9.4
+     - 14.3
+     - 6.9
+     - 9.0
+     - 7.6
    * - phase margin of the model's loop, worst of codes 16, 128, 239 in both gains (deg)
-     - 69.7
-     - 72.3
-     - 65.8
-     - 65.2
-     - 64.0
+     - 70.0
+     - 72.5
+     - 66.4
+     - 65.7
+     - 64.6
    * - the same on transistors, extracted (deg)
-     - 69.2
-     - 71.8
-     - 65.6
-     - 65.0
-     - 63.7
+     - 69.4
+     - 71.9
+     - 66.0
+     - 65.4
+     - 64.1
    * - static output against the transistors, worst of codes 16 to 239, both gains (LSB)
-     - 0.14
-     - 0.12
+     - 0.13
+     - 0.10
      - 0.16
-     - 0.13
-     - 0.13
+     - 0.12
+     - 0.14
    * - DNL of the model's transfer, both gains (LSB)
-     - 0.037
-     - 0.027
-     - 0.045
-     - 0.053
-     - 0.077
+     - 0.020
+     - 0.014
+     - 0.025
+     - 0.029
+     - 0.078
 
 Within codes 16 to 239 the model holds the static output to 0.16 LSB of the transistors' and their
-phase margin to 0.5 degrees, and its settling time to 13 % on full-scale and 16-code steps. Below
+phase margin to 0.6 degrees, and its settling time to 15 % on full-scale and 16-code steps. Below
 code 16, where the second stage leaves saturation, its small-signal parameters are extrapolated
 from their fits at codes 128 and 16, and it has not been compared with the transistors there.
 Settling figures of steps whose undershoot sits near the 2.3 mV band are the least certain: the
@@ -397,8 +406,8 @@ the transistors.
 Typical characteristics
 -----------------------
 
-The curves come from ``make datasheet``, which reads the sign-off run of commit 70ffa0b (copied
-into ``build/ci/70ffa0b``) and runs the model sweep from its parameters.
+The curves come from ``make datasheet``, which reads the sign-off run of commit 4164e31 (copied
+into ``build/ci/4164e31``) and runs the model sweep from its parameters.
 
 .. figure:: plots/transfer_curve.png
 
@@ -428,3 +437,15 @@ into ``build/ci/70ffa0b``) and runs the model sweep from its parameters.
 .. figure:: plots/bias_core.png
 
    Drawn bias_core.
+
+.. figure:: plots/r2r_ladder.png
+
+   Drawn r2r_ladder, 25 units and two dummies in the weighted-centroid order.
+
+.. figure:: plots/ladder_switch.png
+
+   Drawn ladder_switch, one of the nine in the column.
+
+.. figure:: plots/gain_network.png
+
+   Drawn gain_network.

@@ -813,9 +813,9 @@ in each. The ladder's inner nets and the switch's gates carry labels without pin
    * - bias_core
      - K units round M1 in one row with dummies. xm4 and xm3 as single 8/1 fingers side by side
        with dummies. Resistor as one res_high_po snake of four 18.21 um segments. Substrate ring
-       and n-tap ring.
-     - 1121
-     - 90
+       and n-tap ring, the n-well grown 0.4 um round its devices.
+     - 1137
+     - 91
    * - r2r_ladder
      - 25 straight units of 1.41/311 and a dummy at each end in one row at a 2.7 um pitch, every
        unit in one orientation with identical heads, in the weighted-centroid order below.
@@ -837,8 +837,10 @@ in each. The ladder's inner nets and the switch's gates carry labels without pin
      - 5199
      - 59
 
-The areas and wiring capacitances come from ``signoff run`` on each cell's configuration on commit
-7620a26. The three cells drawn last have these rows of their own:
+The areas and wiring capacitances come from ``signoff run`` on each cell's configuration in the CI
+run of commit 4164e31. bias_core grew from 1121 um2 (90 fF) when its n-well was grown by 0.4 um in
+place of 0.265 um, which had broken Magic's diff/tap.10 rule once its rings were drawn as tap
+bands. The three cells drawn last have these rows of their own:
 
 .. list-table::
    :header-rows: 1
@@ -914,6 +916,111 @@ by rtop_resistance (53.5 kohm). Across 30 mismatch samples at tt (scratch run of
 the gain-2 ratio error reached 0.191 % and 7 samples exceeded 0.1 % (sigma about 0.07 %), from the
 units' own mismatch. That spread is a gain error of at most half an LSB at full scale, and no row
 of the specification bounds gain error.
+
+Schematic against extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rows on the schematic against the extracted core, from ``signoff sim signoff/dac8.toml settle loop
+startup supply offset`` with and without ``--schematic`` on commit 5ed5255 (offset with 50
+mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (us)
+     - Phase margin (deg)
+     - Start-up (us)
+     - Offset sigma (mV)
+     - Supply current (uA)
+   * - tt
+     - 0.343, 0.373
+     - 68.2, 69.2
+     - 1.05, 1.05
+     - 1.45, 1.40
+     - 95.7, 95.7
+   * - ss_cold
+     - 0.445, 0.449
+     - 71.3, 71.8
+     - 0.05, 0.07
+     - 1.43, 1.39
+     -
+   * - ff_hot
+     - 0.282, 0.302
+     - 64.1, 65.6
+     - 1.85, 1.84
+     - 1.46, 1.41
+     -
+   * - ff_hot_low
+     - 0.301, 0.322
+     - 63.6, 65.0
+     - 0.01, 0.01
+     - 1.46, 1.42
+     -
+   * - fs_hot_low
+     - 0.310, 0.331
+     - 61.6, 63.7
+     - 0.00, 0.01
+     - 1.48, 1.42
+     -
+
+Each pair of figures is schematic, then extracted. Settling is 1 to 9 % slower after extraction,
+and the phase margin 0.5 to 2.1 degrees higher. The schematic now holds one instance a drawn
+finger, so both netlists draw mismatch finger by finger and the offset sigma is within 4 % of
+each other, where the old schematic (one device each) read 17 to 20 % lower than its extraction.
+A second mismatch draw (``signoff sim signoff/dac8.toml offset --seed 7``) of the extracted core
+gives 1.33 to 1.37 mV over the five CI corners (1.35 mV at tt, 1.37 mV at fs_hot_low), against
+1.39 to 1.42 mV on the draw that CI uses and the 1.6 mV design target. The
+old core gave 1.78 and 1.86 mV on that draw.
+
+The ladder, switches and gain network against their extraction, from ``signoff sim
+signoff/dac8.toml linearity settle supply --samples 0`` at the five CI corners on commit d2bac15,
+where the three cells were simulated from their schematics (and the switches were 24 and 9 um
+single devices), and the CI run of commit 4164e31 with every block drawn. DNL and INL are the
+worse gain. The dnl_yield row gave 1.00 in the CI run of commit 5f216ca and 1.00 in that of
+4164e31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+     - Settling (us)
+     - Supply current (uA)
+   * - tt
+     - 0.0960, 0.0964
+     - 0.1261, 0.1290
+     - 0.373, 0.375
+     - 95.73, 95.73
+   * - ss_cold
+     - 0.0875, 0.0877
+     - 0.1107, 0.1137
+     - 0.449, 0.454
+     -
+   * - ff_hot
+     - 0.1081, 0.1085
+     - 0.1743, 0.1793
+     - 0.302, 0.303
+     -
+   * - ff_hot_low
+     - 0.1079, 0.1084
+     - 0.1855, 0.1913
+     - 0.322, 0.323
+     -
+   * - fs_hot_low
+     - 0.1098, 0.1103
+     - 0.4065, 0.4110
+     - 0.331, 0.332
+     -
+
+Each pair is schematic, then extracted. The extracted ladder carries its wiring capacitance only,
+so its static figures move by the switches and the drawn unit lengths alone: DNL by at most
+0.0005 LSB and INL by up to 0.006 LSB. Settling is 0.1 to 1.1 % slower. The supply current does
+not change. Across mismatch the worst inl_mismatch sample is 0.589 LSB (fs_hot_low, gain 1,
+sample 10) against 0.509 LSB in the CI run of 5f216ca. The switches and the gain network now hold
+more devices, each with a draw of its own, and whether the two runs' samples are otherwise the same
+draws was not checked.
 
 Ladder unit order
 ~~~~~~~~~~~~~~~~~
@@ -1011,59 +1118,6 @@ its left edge (the odd legs near the top, the even legs and term near the bottom
 chain turns). lad leaves the ladder's right edge near the top toward the buffer, and the gain
 network's out and fb pins face the buffer on its right edge, with range on its left.
 
-Rows on the schematic against the extracted core, from ``signoff sim signoff/dac8.toml settle loop
-startup supply offset`` with and without ``--schematic`` on commit 5ed5255 (offset with 50
-mismatch samples):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Settling (us)
-     - Phase margin (deg)
-     - Start-up (us)
-     - Offset sigma (mV)
-     - Supply current (uA)
-   * - tt
-     - 0.343, 0.373
-     - 68.2, 69.2
-     - 1.05, 1.05
-     - 1.45, 1.40
-     - 95.7, 95.7
-   * - ss_cold
-     - 0.445, 0.449
-     - 71.3, 71.8
-     - 0.05, 0.07
-     - 1.43, 1.39
-     -
-   * - ff_hot
-     - 0.282, 0.302
-     - 64.1, 65.6
-     - 1.85, 1.84
-     - 1.46, 1.41
-     -
-   * - ff_hot_low
-     - 0.301, 0.322
-     - 63.6, 65.0
-     - 0.01, 0.01
-     - 1.46, 1.42
-     -
-   * - fs_hot_low
-     - 0.310, 0.331
-     - 61.6, 63.7
-     - 0.00, 0.01
-     - 1.48, 1.42
-     -
-
-Each pair of figures is schematic, then extracted. Settling is 1 to 9 % slower after extraction,
-and the phase margin 0.5 to 2.1 degrees higher. The schematic now holds one instance a drawn
-finger, so both netlists draw mismatch finger by finger and the offset sigma is within 4 % of
-each other, where the old schematic (one device each) read 17 to 20 % lower than its extraction.
-A second mismatch draw (``signoff sim signoff/dac8.toml offset --seed 7``) of the extracted core
-gives 1.33 to 1.37 mV over the five CI corners (1.35 mV at tt, 1.37 mV at fs_hot_low), against
-1.39 to 1.42 mV on the draw that CI uses and the 1.6 mV design target. The
-old core gave 1.78 and 1.86 mV on that draw.
-
 Whole-circuit bench CPU time
 ----------------------------
 
@@ -1138,6 +1192,18 @@ The same CI run on commit e694968, after changes to the documents, the datasheet
 scripts of ``make model-sweep`` and ``make datasheet``, gave the same ``spec/values.csv`` and SIGNOFF
 PASS on all three configurations in 1255 s, and so did the run on commit 5f216ca, which tidies
 the model bench's readers, in 1231 s.
+
+With every analog block drawn, ``.ci/run`` on a clean clone of commit 4164e31 with an empty HOME on
+2026-12-26 gave SIGNOFF PASS on all six configurations, the three new analog configurations
+included, and ``make test`` took 2406 s on 8 cores: 1644 s for the spec check on
+``signoff/dac8.toml`` and 689 s for its six planted faults. That is over the 25 minutes that CI is
+held to. The same ``.ci/run`` on a clean clone of commit 680673b, the last one before the three
+cells were drawn, whose CI run took 1231 s when it was recorded, took 2446 s on this machine the
+same day (1605 s for the spec check, 804 s for the faults), so this machine ran the same work
+about twice as slowly, and drawing the three cells cost the spec check 2.4 %. In the run of
+4164e31 the 150 linearity runs took 64 s each at the median, 9,830 CPU seconds in all, and the
+model bench 168 s a corner. The three analog configurations took 10 to 20 s each. A first CI run
+on commit 7620a26 was stopped by hand after its pytest and analog configurations had passed.
 
 Behavioural model
 -----------------
@@ -1227,8 +1293,9 @@ at ss_cold, and gives a figure. With a 3 us window that fault left the transisto
 short of their target, the bench failed, and sign-off counted the fault as not caught. Each
 step's figure is the worse edge's difference against the transistors. The bench also prints the model's own phase margin
 (Tian's method, as in the loop bench, at codes 16, 128 and 239 in both gains) and the DNL of its
-static transfer, from a transient that steps the code every 5 us. It takes about 80 s a corner,
-most of it in the three transistor steps.
+static transfer, from a transient that steps the code every 5 us. It took about 80 s a corner with
+the ladder, switches and gain network from their schematics, and 168 s a corner at the median in
+the CI run of 4164e31 with every block drawn, most of it in the three transistor steps.
 
 The ``model_static`` bench extracts the same parameters, runs the model's static transfer and the
 transistors' (both gains in one transient at the default tolerances, one code a millisecond), and
@@ -1276,6 +1343,10 @@ met on the fourth:
      - 12.6
      - 72.3
 
+With every block drawn, in the CI run of commit 4164e31, the carry step gives 14.3 % at ss_cold,
+where the switches' gate charge and the drawn gain network add to the undershoot (failure
+"Model agreement at the carry with wide switches").
+
 In cut 2 the model's ladder node follows the transistors' within 1.5 mV from 10 ns after the
 carry's edge, so the remaining difference lies in the buffer's recovery. A probe between cuts 3
 and 4 on the card of the third, the pair's slope factor set to 1.8 so that its large-signal transfer fits the charge run's
@@ -1289,12 +1360,14 @@ The planted fault ``tests/faults/ladder_series_digits.patch`` types the series u
 with its digits transposed (131 um for 311 um). The model takes each bit's weight from the ladder,
 so the fault run's parameter cards move (at tt, weight7 0.4156 against 0.4998 and rlad 59.8
 against 71.9 kohm) and so does the model's own DNL, 44.0 to 44.1 LSB at code 128 over the five
-corners against at most 0.077 LSB (CI run of 70ffa0b).
+corners against at most 0.078 LSB (CI run of 4164e31). The patch draws the unit at 131 um in the
+ladder's layout script too, and the fault's entry rebuilds the layout, so that the fault run
+simulates the extracted ladder with the short unit.
 
 ``tests/faults/ladder_wire_unit.patch`` types the wire-load estimate on the ladder output in
 picofarads. That estimate sits in ``cells/dac8.spice``, which no block run of the model reads, so
 the transistors' ladder node carries 15 pF and the model's does not, and the fault shows that the
-agreement row can fail (94.5 to 95.7 % in the same CI run).
+agreement row can fail (94.6 to 96.4 % in the same CI run).
 
 Register checks
 ---------------

@@ -24,7 +24,7 @@ STEP_SHOWN = 1e-6
 GAINS = (1, 2)
 LOOP_CODES = (16, 128, 239)
 PLOTTED_CODE = 128
-CORE_CELLS = ("buffer_ota", "bias_core")
+CORE_CELLS = ("ladder_switch", "r2r_ladder", "gain_network", "buffer_ota", "bias_core")
 WIDTH_INCHES, DPI = 5.6, 100
 CAPTION_WIDTH = 110
 
@@ -77,7 +77,7 @@ def read_loop(path):
 
 
 def core_netlist(folder):
-    """How buffer_ota and bias_core were simulated in a run folder, from its cells.spice."""
+    """How the analog blocks were simulated in a run folder, from its cells.spice."""
     text = need(folder / "cells.spice").read_text()
     kinds = {}
     for cell in CORE_CELLS:
@@ -86,7 +86,7 @@ def core_netlist(folder):
         extracted = re.search(rf"^\* {cell}, extracted by ", text, re.MULTILINE)
         kinds[cell] = "extracted" if extracted else "schematic"
     if len(set(kinds.values())) == 1:
-        return f"{kinds[CORE_CELLS[0]]} {' and '.join(CORE_CELLS)}"
+        return f"{kinds[CORE_CELLS[0]]} analog blocks"
     return ", ".join(f"{kind} {cell}" for cell, kind in kinds.items())
 
 

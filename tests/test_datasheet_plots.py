@@ -194,25 +194,45 @@ def test_sweep_file_needs_every_code(tmp_path):
 
 # netlist of a run
 
-EXTRACTED = "* buffer_ota, extracted by Magic\n.subckt buffer_ota inp inn out vbp vdd vss\n.ends\n"
-SCHEMATIC = ".subckt buffer_ota inp inn out vbp vdd vss\n.ends buffer_ota\n"
-BIAS_EXTRACTED = "* bias_core, extracted by Magic\n.subckt bias_core vbp vdd vss\n.ends\n"
-BIAS_SCHEMATIC = ".subckt bias_core vbp vdd vss\n.ends bias_core\n"
+def block(cell, ports, extracted):
+    head = f"* {cell}, extracted by Magic\n" if extracted else ""
+    return f"{head}.subckt {cell} {ports}\n.ends\n"
+
+
+PORTS = {"ladder_switch": "d leg vref vdd vss",
+         "r2r_ladder": "leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 term lad vss",
+         "gain_network": "out fb range vdd vss",
+         "buffer_ota": "inp inn out vbp vdd vss",
+         "bias_core": "vbp vdd vss"}
+
+
+def blocks(extracted, leave_out=()):
+    return "".join(block(cell, ports, cell in extracted) for cell, ports in PORTS.items()
+                   if cell not in leave_out)
+
+
+EXTRACTED = blocks(PORTS)
+SCHEMATIC = blocks(())
 
 
 @pytest.mark.parametrize("text, label", [
-    (EXTRACTED + BIAS_EXTRACTED, "extracted buffer_ota and bias_core"),
-    (SCHEMATIC + BIAS_SCHEMATIC, "schematic buffer_ota and bias_core"),
-    (EXTRACTED + BIAS_SCHEMATIC, "extracted buffer_ota, schematic bias_core"),
-    (SCHEMATIC + BIAS_EXTRACTED, "schematic buffer_ota, extracted bias_core"),
+    (EXTRACTED, "extracted analog blocks"),
+    (SCHEMATIC, "schematic analog blocks"),
+    (blocks({"buffer_ota", "bias_core"}),
+     "schematic ladder_switch, schematic r2r_ladder, schematic gain_network, extracted buffer_ota, "
+     "extracted bias_core"),
+    (blocks({"r2r_ladder"}),
+     "schematic ladder_switch, extracted r2r_ladder, schematic gain_network, schematic buffer_ota, "
+     "schematic bias_core"),
 ])
 def test_core_netlist_names_how_the_core_was_simulated(tmp_path, text, label):
     (tmp_path / "cells.spice").write_text(text)
     assert plots.core_netlist(tmp_path) == label
 
 
-@pytest.mark.parametrize("text", [None, EXTRACTED, "* bias_core, extracted by Magic\n" + SCHEMATIC])
-def test_core_netlist_needs_both_cells(tmp_path, text):
+@pytest.mark.parametrize("text", [None, blocks(PORTS, leave_out={"gain_network"}),
+                                  blocks(PORTS, leave_out={"bias_core"})])
+def test_core_netlist_needs_every_block(tmp_path, text):
     if text is not None:
         (tmp_path / "cells.spice").write_text(text)
     with pytest.raises(plots.PlotError):
@@ -220,7 +240,7 @@ def test_core_netlist_needs_both_cells(tmp_path, text):
 
 
 def test_runs_of_one_plot_share_their_netlist(tmp_path):
-    for name, text in (("tt", EXTRACTED + BIAS_EXTRACTED), ("ss_cold", SCHEMATIC + BIAS_SCHEMATIC)):
+    for name, text in (("tt", EXTRACTED), ("ss_cold", SCHEMATIC)):
         (tmp_path / name).mkdir()
         (tmp_path / name / "cells.spice").write_text(text)
     with pytest.raises(plots.PlotError):
