@@ -1203,7 +1203,11 @@ same day (1605 s for the spec check, 804 s for the faults), so this machine ran 
 about twice as slowly, and drawing the three cells cost the spec check 2.4 %. In the run of
 4164e31 the 150 linearity runs took 64 s each at the median, 9,830 CPU seconds in all, and the
 model bench 168 s a corner. The three analog configurations took 10 to 20 s each. A first CI run
-on commit 7620a26 was stopped by hand after its pytest and analog configurations had passed.
+on commit 7620a26 was stopped by hand after its pytest and analog configurations had passed. The
+same ``.ci/run`` on commit 6903e64, which changes the documents, the datasheet plots and their
+captions, gave the same ``spec/values.csv`` and SIGNOFF PASS on all six configurations in 1985 s
+(1415 s for the spec check, 510 s for the faults), so the time of a run on this machine varies by
+a fifth between runs.
 
 Behavioural model
 -----------------
