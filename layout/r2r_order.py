@@ -77,16 +77,22 @@ def output(code, weights):
     return sum(weights[bit] for bit in range(BITS) if code >> bit & 1)
 
 
-def carry_dnl(weights):
-    """DNL at codes 2, 4 .. 128 in LSB of the endpoint fit over codes 16 to 239.
+def carry_steps(outputs):
+    """DNL at codes 2, 4 .. 128 in LSB of the endpoint fit over codes 16 to 239, from the
+    output at each code (a mapping that holds at least those codes and their predecessors).
 
     A carry's step does not depend on the bits above it, so the step at 2^k stands for every
     carry into bit k inside the codes that the specification covers."""
-    lsb = (output(LAST_CODE, weights) - output(FIRST_CODE, weights)) / (LAST_CODE - FIRST_CODE)
+    lsb = (outputs[LAST_CODE] - outputs[FIRST_CODE]) / (LAST_CODE - FIRST_CODE)
     if not lsb > 0:
         raise ValueError("the ladder's output does not rise over the codes")
-    return np.array([(output(code, weights) - output(code - 1, weights)) / lsb - 1
-                     for code in CARRIES])
+    return np.array([(outputs[code] - outputs[code - 1]) / lsb - 1 for code in CARRIES])
+
+
+def carry_dnl(weights):
+    """carry_steps of an ideal ladder with these bit weights."""
+    codes = {FIRST_CODE, LAST_CODE} | {code for carry in CARRIES for code in (carry - 1, carry)}
+    return carry_steps({code: output(code, weights) for code in codes})
 
 
 def sensitivities(units=None):

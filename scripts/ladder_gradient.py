@@ -124,14 +124,13 @@ def scaled(lines, found, scale, name):
 
 def carry_dnl(voltages):
     """DNL at codes 2, 4 .. 128 from the outputs at CODES, in LSB of the endpoint fit."""
-    first, last = r2r_order.FIRST_CODE, r2r_order.LAST_CODE
     missing = [code for code in CODES if code not in voltages]
     if missing:
         raise GradientError(f"no output at codes {missing}")
-    lsb = (voltages[last] - voltages[first]) / (last - first)
-    if not lsb > 0:
-        raise GradientError("the output does not rise over the codes")
-    return [(voltages[code] - voltages[code - 1]) / lsb - 1 for code in r2r_order.CARRIES]
+    try:
+        return r2r_order.carry_steps(voltages)
+    except ValueError as error:
+        raise GradientError(str(error))
 
 
 def cases(order):
