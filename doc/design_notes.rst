@@ -784,8 +784,8 @@ Drawn core
 
 Every analog block is a Magic Tcl script in ``layout/`` that places the kit's device generators
 (``make layout`` writes the GDS into ``build/layout``). The scripts source ``layout/primitives.tcl``,
-which holds the drawing steps that they share: rectangles, vias, tap bands and rings, a
-generator's device at a given origin, and a pin. Each cell has its own analog configuration, whose
+which holds the drawing steps that they share: rectangles, wires along a centreline, vias, tap
+bands and rings, a generator's device at a given origin, and a pin. Each cell has its own analog configuration, whose
 rows simulate the extracted cell with its neighbours from their schematics, and whose DRC
 (KLayout's deck and Magic's full rules) and LVS must pass. Every port is a pin shape made with
 ``port make``, and vdd and vss are metal-1 pins along each cell's rails or rings (finding SR12).

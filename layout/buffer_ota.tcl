@@ -5,11 +5,11 @@ load buffer_ota -silent
 source [file join [file dirname [info script]] primitives.tcl]
 
 proc hwire {x1 x2 y} {
-    rect m2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.18}]
+    hbar m2 $x1 $x2 $y 0.36 0.13
 }
 
 proc vwire {x y1 y2} {
-    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    vbar m3 $x $y1 $y2 0.4 0.2
 }
 
 # device placement

@@ -5,11 +5,11 @@ load gain_network -silent
 source [file join [file dirname [info script]] primitives.tcl]
 
 proc hwire {layer x1 x2 y} {
-    rect $layer [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.18}]
+    hbar $layer $x1 $x2 $y 0.36 0.13
 }
 
 proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.18}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.18}]
+    vbar $layer $x $y1 $y2 0.26 0.18
 }
 
 # floorplan

@@ -4,16 +4,6 @@ load ladder_switch -silent
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hbar {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vbar {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
 # the column mirrors every other copy top to bottom, so that the rails, wells and taps of
 # neighbours merge. vref and the pins keep their x in both orientations
 set width 15.3

@@ -9,6 +9,17 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# wires along a centreline, width across it, extended by extend beyond both ends
+proc hbar {layer x1 x2 y width {extend 0}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $extend}] [expr {$y - $half}] [expr {max($x1, $x2) + $extend}] [expr {$y + $half}]
+}
+
+proc vbar {layer x y1 y2 width {extend 0}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $extend}] [expr {$x + $half}] [expr {max($y1, $y2) + $extend}]
+}
+
 proc centred {x y w h} {
     set hw [expr {$w / 2.0}]
     set hh [expr {$h / 2.0}]
