@@ -1206,8 +1206,10 @@ model bench 168 s a corner. The three analog configurations took 10 to 20 s each
 on commit 7620a26 was stopped by hand after its pytest and analog configurations had passed. The
 same ``.ci/run`` on commit 6903e64, which changes the documents, the datasheet plots and their
 captions, gave the same ``spec/values.csv`` and SIGNOFF PASS on all six configurations in 1985 s
-(1415 s for the spec check, 510 s for the faults), so the time of a run on this machine varies by
-a fifth between runs.
+(1415 s for the spec check, 510 s for the faults), and so did the run on commit 22e357c, whose
+layout scripts draw their wires through the shared primitives (an XOR of the five cells' GDS
+against the previous commit's found no difference), in 2792 s (1887 s and 838 s). The time of a
+run on this machine varies by up to two fifths between runs of the same work.
 
 Behavioural model
 -----------------

@@ -35,7 +35,9 @@ run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit
 2406 s on 8 cores, over the 25 minutes that CI is held to; the same CI of commit 680673b, 1231 s
 when it was recorded, took 2446 s on this machine that day). The same run on commit 6903e64,
 which changes the documents, the datasheet plots and their captions, gave the same
-`spec/values.csv` and SIGNOFF PASS on all six configurations in 1985 s. "Extracted core" means that the five analog blocks were simulated from their
+`spec/values.csv` and SIGNOFF PASS on all six configurations in 1985 s, and so did the run on
+commit 22e357c, which draws the cells' wires through shared primitives with the same geometry, in
+2792 s. "Extracted core" means that the five analog blocks were simulated from their
 drawn and extracted layout, with the register from its kit cells as Yosys typed them out. "Model"
 means the Verilog-A model `model/dac8.va` with parameters taken from block runs at the same corner,
 and "model against extracted core" a comparison of the two at that corner on an event that no fit
