@@ -13,8 +13,8 @@ xrin vin_ideal inp vss sky130_fd_pr__res_high_po w=1.41 l=311
 * buffer as a follower into 2 pF, and its bias. the buffer is not a cell of this
 * configuration, so its schematic comes in through this include
 .include $ROOT/cells/buffer_ota.spice
-xota inp out out vbp vdd vss buffer_ota
-xbias vbp vdd_core vss bias_core
+xota inp out out vbp vss vdd vss buffer_ota
+xbias vbp vss vdd_core vss bias_core
 cload out vss 2p
 
 * the dc solution must be the live one, because a dead core is also a dc solution and

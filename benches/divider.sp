@@ -14,8 +14,8 @@ vcode code 0 {vref * 239 / 256}
 xrsource code inp vss sky130_fd_pr__res_high_po w=1.41 l=311
 
 * the buffer drives out through a meter, and its input pair loads fb
-xbias vbp vdd vss bias_core
-xbuffer inp fb drive vbp vdd vss buffer_ota
+xbias vbp vss vdd vss bias_core
+xbuffer inp fb drive vbp vss vdd vss buffer_ota
 vsense drive out 0
 xgain out fb range vdd vss gain_network
 cload out vss 2p

@@ -21,7 +21,7 @@ xbuf5 b5 vss vss vdd vdd q5 sky130_fd_sc_hd__buf_2
 xbuf6 b6 vss vss vdd vdd q6 sky130_fd_sc_hd__buf_2
 xbuf7 b7 vss vss vdd vdd q7 sky130_fd_sc_hd__buf_2
 xbufr range_level vss vss vdd vdd range_q sky130_fd_sc_hd__buf_2
-xanalog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb fb out vdd vss dac8_analog
+xanalog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb fb out vss vdd vss dac8_analog
 cload out vss 2p
 .ends code_chain
 

@@ -37,7 +37,7 @@ xbuf7 level7 vss vss vdd vdd q7 sky130_fd_sc_hd__buf_2
 xbufr range_level vss vss vdd vdd range_q sky130_fd_sc_hd__buf_2
 
 * ladder, switches, buffer, gain network and bias, as in the whole circuit without its register
-xanalog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb fb out vdd vss dac8_analog
+xanalog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb fb out vss vdd vss dac8_analog
 cload out 0 2p
 
 .save v(out)

@@ -7,8 +7,8 @@ vvss vss 0 0
 vmid mid 0 {vref / 2}
 xrsource mid inp vss sky130_fd_pr__res_high_po w=1.41 l=311
 
-xbias vbp vdd vss bias_core
-xbuffer inp fb out vbp vdd vss buffer_ota
+xbias vbp vss vdd vss bias_core
+xbuffer inp fb out vbp vss vdd vss buffer_ota
 xgain out fb vss vdd vss gain_network
 cload out 0 2p
 

@@ -9,7 +9,7 @@ vrefsrc vref_src 0 {vref}
 rref vref_src vref 100
 
 xstim rst_n clk load code0 code1 code2 code3 code4 code5 code6 code7 range vdrv 0 settle_stimulus
-xdut vdd 0 vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range out dac8
+xdut vdd 0 vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range 0 out dac8
 cload out 0 2p
 
 * final values: a second analog chain with static bits, solved at dc for each code
@@ -32,7 +32,7 @@ xb4 b4_in 0 0 vfinal vfinal b4 sky130_fd_sc_hd__buf_2
 xb5 b5_in 0 0 vfinal vfinal b5 sky130_fd_sc_hd__buf_2
 xb6 b6_in 0 0 vfinal vfinal b6 sky130_fd_sc_hd__buf_2
 xb7 b7_in 0 0 vfinal vfinal b7 sky130_fd_sc_hd__buf_2
-xfinal b0 b1 b2 b3 b4 b5 b6 b7 vfinal vref_final fb_final fb_final out_final vfinal 0 dac8_analog
+xfinal b0 b1 b2 b3 b4 b5 b6 b7 vfinal vref_final fb_final fb_final out_final 0 vfinal 0 dac8_analog
 cload_final out_final 0 2p
 
 .control

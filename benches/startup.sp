@@ -37,9 +37,9 @@ xswt vss term vref vdd vss ladder_switch
 xlad leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 term lad vss r2r_ladder
 
 * buffer and bias
-xota lad fb out vbp vdd vss buffer_ota
+xota lad fb out vbp vss vdd vss buffer_ota
 xgain out fb range vdd vss gain_network
-xbias vbp vdd_core vss bias_core
+xbias vbp vss vdd_core vss bias_core
 cload out vss 2p
 
 cw_lad lad vss 15f $ wire load estimate

@@ -10,7 +10,7 @@ vrefsrc vref_src 0 {vref}
 rref vref_src vref 100
 
 xstim rst_n clk load code0 code1 code2 code3 code4 code5 code6 code7 range vdrv 0 supply_stimulus
-xdut vdd 0 vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range out dac8
+xdut vdd 0 vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range 0 out dac8
 cload out 0 2p
 
 .control

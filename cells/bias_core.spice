@@ -1,4 +1,4 @@
-.subckt bias_core vbp vdd vss
+.subckt bias_core vbp pd vdd vss
 
 * pmos mirror, xm4 is the 5 ua diode that the buffer copies
 xm4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,5 +28,15 @@ xst1d kick vss s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.4
 * at a dead vbn it leaks 26 pa at ff, 85 c. 1.5/1.5 lies inside one bin (w 1 to 3, l 1 to 2)
 xst2 kick vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * source on vbn, so it is reverse biased once the core runs
-xst3 vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst3 st kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* opens xst3's path in power-down, where kick sits at vdd with vbp high and vbn low
+xst3s vbp pdb st vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+* kick is left to its pull-up, so that pd falling is a start from the dead state. held low
+* instead, kick would make every wake-up wait for the pull-up's 0.2 ua
+xpdi_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xpdi_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_p vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xoff_n vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends bias_core

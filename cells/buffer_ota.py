@@ -55,6 +55,23 @@ lets it move from -9 % to +34 %"""),
 ]
 
 
+NFET_RVT = "sky130_fd_pr__nfet_01v8"
+
+POWER_DOWN = [
+    ("off_v1", "v1", "pd", "vss", "vss", NFET_RVT, 0.5, 0.15, 1, """
+power-down
+vbp at vdd turns off the tail, m7 and m8. v1 goes to vss rather than vdd, because with inp at
+0 v a high v1 would turn mp1 on backwards and feed the mirror. regular vt keeps the off
+leakage out of v1, vz, cz and out"""),
+    ("off_vz", "vz", "pd", "vss", "vss", NFET_RVT, 0.5, 0.15, 1, None),
+    ("clamp", "out", "pd", "vss", "vss", NFET_RVT, 2.5, 0.15, 1, """
+out clamp, one finger of the gain network's ground switch"""),
+    ("off_cz", "cz", "pd", "vss", "vss", NFET_RVT, 2.5, 0.15, 3, """
+three clamp fingers, so that cz follows out down at entry and stays above a junction drop
+below vss, where mz's junction would conduct"""),
+]
+
+
 def fingers(name, drain, gate, source, bulk, model, width, length, count):
     area = round(0.29 * width, 4)
     perimeter = round(2 * width + 0.58, 4)
@@ -77,11 +94,12 @@ def group(devices):
 
 def netlist():
     lines = ["* typed out by cells/buffer_ota.py, one instance a drawn finger",
-             ".subckt buffer_ota inp inn out vbp vdd vss"]
+             ".subckt buffer_ota inp inn out vbp pd vdd vss"]
     lines += group(DEVICES)
     lines.append("")
     lines += MILLER.strip("\n").split("\n")
     lines += group(REPLICA)
+    lines += group(POWER_DOWN)
     lines.append(".ends buffer_ota")
     return "\n".join(lines) + "\n"
 

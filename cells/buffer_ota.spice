@@ -1,5 +1,5 @@
 * typed out by cells/buffer_ota.py, one instance a drawn finger
-.subckt buffer_ota inp inn out vbp vdd vss
+.subckt buffer_ota inp inn out vbp pd vdd vss
 
 * tail, four units of the bias diode
 * every pmos on vbp is an 8/1 finger, so the mirror ratios hold in whichever bin the finger falls
@@ -391,4 +391,20 @@ xm11_18 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=
 xm11_19 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm11_20 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm11_21 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* power-down
+* vbp at vdd turns off the tail, m7 and m8. v1 goes to vss rather than vdd, because with inp at
+* 0 v a high v1 would turn mp1 on backwards and feed the mirror. regular vt keeps the off
+* leakage out of v1, vz, cz and out
+xoff_v1 v1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_vz vz pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* out clamp, one finger of the gain network's ground switch
+xclamp out pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* three clamp fingers, so that cz follows out down at entry and stays above a junction drop
+* below vss, where mz's junction would conduct
+xoff_cz_0 cz pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xoff_cz_1 cz pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xoff_cz_2 cz pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends buffer_ota

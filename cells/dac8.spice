@@ -1,5 +1,5 @@
 * fb and inn are apart so that a loop bench can break the buffer loop; dac8 joins them
-.subckt dac8_analog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb inn out vdd vss
+.subckt dac8_analog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb inn out pd vdd vss
 
 * ladder switches
 xsw0 q0 leg0 vref vdd vss ladder_switch
@@ -16,9 +16,9 @@ xswt vss term vref vdd vss ladder_switch
 xlad leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 term lad vss r2r_ladder
 
 * buffer
-xota lad inn out vbp vdd vss buffer_ota
+xota lad inn out vbp pd vdd vss buffer_ota
 xgain out fb range_q vdd vss gain_network
-xbias vbp vdd vss bias_core
+xbias vbp pd vdd vss bias_core
 
 * wire load estimate
 cw_lad lad vss 15f
@@ -26,12 +26,13 @@ cw_fb fb vss 10f
 cw_out out vss 25f
 cw_vbp vbp vss 20f
 cw_vref vref vss 60f
+cw_pd pd vss 30f
 .ends dac8_analog
 
-.subckt dac8 vdd vss vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range out
-xctrl clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range
+.subckt dac8 vdd vss vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range pd out
+xctrl clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range pd
 + q0 q1 q2 q3 q4 q5 q6 q7 range_q vdd vss dac8_ctrl
-xanalog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb fb out vdd vss dac8_analog
+xanalog q0 q1 q2 q3 q4 q5 q6 q7 range_q vref fb fb out pd vdd vss dac8_analog
 
 * wire load estimate, register to switch drivers
 cw_q0 q0 vss 8f

@@ -8,7 +8,7 @@ import re
 import sys
 
 TOP = "dac8_ctrl"
-PORTS = (["clk", "rst_n", "load"] + [f"code{i}" for i in range(8)] + ["range"]
+PORTS = (["clk", "rst_n", "load"] + [f"code{i}" for i in range(8)] + ["range", "pd"]
          + [f"q{i}" for i in range(8)] + ["range_q", "vdd", "vss"])
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 

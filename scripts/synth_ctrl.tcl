@@ -7,8 +7,9 @@ read_slang rtl/dac8_ctrl.sv --top dac8_ctrl
 synth -top dac8_ctrl -flatten
 
 # map to kit cells
+# the lpflow cells belong to designs with more than one power domain, and the flow does not use them
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 

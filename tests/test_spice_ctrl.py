@@ -11,7 +11,7 @@ SCRIPT = ROOT / "scripts" / "spice_ctrl.py"
 CASES = ROOT / "tests" / "cases"
 CELLS = CASES / "spice_ctrl_cells.spice"
 REGISTER = CASES / "spice_ctrl_register.json"
-PORTS = ("clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range "
+PORTS = ("clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range pd "
          "q0 q1 q2 q3 q4 q5 q6 q7 range_q vdd vss")
 
 
@@ -52,15 +52,19 @@ def test_register_types_out_in_kit_pin_order(tmp_path):
     assert text.rstrip().endswith(".ends dac8_ctrl")
 
     found = instances(text)
-    assert len(found) == 18
+    assert len(found) == 26
     nodes, cell = found["q3"]
+    assert cell == "sky130_fd_sc_hd__nor2b_1"
+    assert nodes[0] == "pd" and nodes[2:6] == ["vss", "vss", "vdd", "vdd"]
+    held = nodes[1]
+    nodes, cell = found[held]
     assert cell == "sky130_fd_sc_hd__dfrtp_1"
     assert nodes[0] == "clk" and nodes[2] == "rst_n"
     assert nodes[3:7] == ["vss", "vss", "vdd", "vdd"]
     select = nodes[1]
     nodes, cell = found[select]
     assert cell == "sky130_fd_sc_hd__mux2_1"
-    assert nodes == ["q3", "code3", "load", "vss", "vss", "vdd", "vdd", select]
+    assert nodes == [held, "code3", "load", "vss", "vss", "vdd", "vdd", select]
     assert found["range_q"][1] == "sky130_fd_sc_hd__dfrtp_1"
 
 

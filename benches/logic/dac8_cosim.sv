@@ -13,6 +13,7 @@ module dac8_cosim (
         .load    (drive[9]),
         .range   (drive[8]),
         .code    (drive[7:0]),
+        .pd      (1'b0),
         .q       (sense[7:0]),
         .range_q (sense[8])
     );

@@ -21,6 +21,7 @@ module reset_tb;
         .load    (load),
         .code    (code),
         .range   (range),
+        .pd      (1'b0),
         .q       (q),
         .range_q (range_q)
     );

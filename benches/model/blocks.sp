@@ -7,16 +7,16 @@ vrange range 0 {vdd}
 * open loop at codes 128 and 16: each loop is closed for dc through lbig and opened for ac
 * by cbig, so the operating point is that of gain 2 while fb does not load inn
 vinp inp 0 dc {vref * 128 / 256} ac 1
-xota inp inn out vbp vdd 0 buffer_ota
-xbias vbp vdd 0 bias_core
+xota inp inn out vbp 0 vdd 0 buffer_ota
+xbias vbp 0 vdd 0 bias_core
 xgain out fb range vdd 0 gain_network
 cload out 0 2p
 lbig fb inn 1e6
 cbig inn 0 1
 
 vinp_low inp_low 0 dc {vref * 16 / 256} ac 1
-xota_low inp_low inn_low out_low vbp_low vdd 0 buffer_ota
-xbias_low vbp_low vdd 0 bias_core
+xota_low inp_low inn_low out_low vbp_low 0 vdd 0 buffer_ota
+xbias_low vbp_low 0 vdd 0 bias_core
 xgain_low out_low fb_low range vdd 0 gain_network
 cload_low out_low 0 2p
 lbig_low fb_low inn_low 1e6
@@ -24,8 +24,8 @@ cbig_low inn_low 0 1
 
 * open loop at code 128 with both inputs driven together, for the common source's capacitance
 vinp_cm inp_cm 0 dc {vref * 128 / 256} ac 1
-xota_cm inp_cm inn_cm out_cm vbp_cm vdd 0 buffer_ota
-xbias_cm vbp_cm vdd 0 bias_core
+xota_cm inp_cm inn_cm out_cm vbp_cm 0 vdd 0 buffer_ota
+xbias_cm vbp_cm 0 vdd 0 bias_core
 xgain_cm out_cm fb_cm range vdd 0 gain_network
 cload_cm out_cm 0 2p
 lbig_cm fb_cm inn_cm 1e6
@@ -59,13 +59,13 @@ xnet1 net1_out net1_fb 0 vdd 0 gain_network
 * is held at mid-scale
 vforce_in force_in 0 {vref}
 vforce force_out 0 {vref}
-xota_force force_in 0 force_out vbp_force vdd 0 buffer_ota
-xbias_force vbp_force vdd 0 bias_core
+xota_force force_in 0 force_out vbp_force 0 vdd 0 buffer_ota
+xbias_force vbp_force 0 vdd 0 bias_core
 
 * the same at the output level of code 239, for the source's own output conductance
 vforce_top force_top 0 {vref * 239 / 128}
-xota_top force_in 0 force_top vbp_top vdd 0 buffer_ota
-xbias_top vbp_top vdd 0 bias_core
+xota_top force_in 0 force_top vbp_top 0 vdd 0 buffer_ota
+xbias_top vbp_top 0 vdd 0 bias_core
 
 * copy of the miller capacitors, for their value at this corner
 vcm cm 0 dc 0 ac 1

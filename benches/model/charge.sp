@@ -1,7 +1,7 @@
 input pair gate charge for the dac8 model, one input ramped across the pair with the drains held
 
 vvdd vdd 0 {vdd}
-xbias vbp vdd 0 bias_core
+xbias vbp 0 vdd 0 bias_core
 xtail tail vbp vdd tail_copy
 xpair inp inn drain1 drain2 tail vbp vdd 0 pair_copy
 

@@ -31,9 +31,9 @@ vrange1 range1 0 0
 vrange2 range2 0 {vdd}
 
 * one chain a gain, each with its own reference
-xanalog1 q0 q1 q2 q3 q4 q5 q6 q7 range1 vref1 fb1 fb1 out1 vdd 0 dac8_analog
+xanalog1 q0 q1 q2 q3 q4 q5 q6 q7 range1 vref1 fb1 fb1 out1 0 vdd 0 dac8_analog
 cload1 out1 0 2p
-xanalog2 q0 q1 q2 q3 q4 q5 q6 q7 range2 vref2 fb2 fb2 out2 vdd 0 dac8_analog
+xanalog2 q0 q1 q2 q3 q4 q5 q6 q7 range2 vref2 fb2 fb2 out2 0 vdd 0 dac8_analog
 cload2 out2 0 2p
 
 * default tolerances, which leave up to about 0.04 lsb in the outputs. trtol=1e6 leaves the

@@ -25,7 +25,7 @@ rb7 b7_src b7 1k
 vrange range_src 0 {(gain - 1) * vdd}
 rrange range_src range 1k
 
-xanalog b0 b1 b2 b3 b4 b5 b6 b7 range vref fb fb out vdd 0 dac8_analog
+xanalog b0 b1 b2 b3 b4 b5 b6 b7 range vref fb fb out 0 vdd 0 dac8_analog
 cload out 0 2p
 
 .tran 2n {start + 2 * hold}

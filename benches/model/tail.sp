@@ -1,7 +1,7 @@
 tail source of the buffer against its drain voltage, for the dac8 model
 
 vvdd vdd 0 {vdd}
-xbias vbp vdd 0 bias_core
+xbias vbp 0 vdd 0 bias_core
 vdrain drain 0 0
 xtail drain vbp vdd tail_copy
 
