@@ -1,7 +1,8 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULI := benches/top_stimulus.spice benches/settle_stimulus.spice benches/supply_stimulus.spice
+STIMULI := benches/top_stimulus.spice benches/settle_stimulus.spice benches/supply_stimulus.spice \
+	benches/standby_stimulus.spice benches/wake_stimulus.spice benches/range_stimulus.spice
 LAYOUTS := buffer_ota bias_core ladder_switch r2r_ladder gain_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -40,6 +41,21 @@ benches/settle_stimulus.spice: benches/stimulus.py
 
 benches/supply_stimulus.spice: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py supply_stimulus "239:2 16:1" --period 4e-6 --output $@
+
+# power-down at 3 us, a 10 MHz clock burst in it from 7 us
+benches/standby_stimulus.spice: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py standby_stimulus "239:2" --period 3e-6 --pd "0:0 3e-6:1" \
+		--clock "7e-6:8e-6:1e-7" --output $@
+
+# pd high through the supply ramp and the load, then woken at 12 us, after a 20 ns pulse at 15 us,
+# and after 3 us of power-down from 18 us
+benches/wake_stimulus.spice: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py wake_stimulus "239:2" --start 10.5e-6 --reset-end 10.3e-6 --period 3e-6 \
+		--pd "0:1 12e-6:0 15e-6:1 15.02e-6:0 18e-6:1 21e-6:0" --output $@
+
+# range changes at code 239 through the register, at 3 us and 5.5 us
+benches/range_stimulus.spice: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py range_stimulus "239:1 239:2 239:1" --period 2.5e-6 --output $@
 
 # drawn core; each script writes CELL.gds into the folder that it runs in
 layout: $(LAYOUTS:%=build/layout/%.gds)
