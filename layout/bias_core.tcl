@@ -86,8 +86,12 @@ via12 10.745 6.4
 via2 10.745 2.275
 rect m3 10.545 2.075 10.945 6.6
 
-# start-up detector and kick device
-device xst3 21.6 0.5 0 $nfet w 1 l 1 nf 1 guard 0
+# start-up detector and kick device, xst3 behind its power-down switch xst3s
+# xst3s and the power-down devices are drawn with only the gate pad that they use, because a
+# spare pad's metal 1 is under the minimum area. the generator then centres the device on what
+# is left, so the origin sits 0.155 um (nmos) or 0.18 um (pmos) off the diffusion's centre
+device xst3s 20.1 0.655 0 $nfet w 1 l 0.15 nf 1 guard 0 botc 0
+device xst3 22.0 0.5 0 $nfet w 1 l 1 nf 1 guard 0
 device xst2 26.85 0 0 $nlvt w 1.5 l 1.5 nf 1 guard 0
 
 # start-up pull-up, four in series from a (top) to d
@@ -97,14 +101,20 @@ for {set i 0} {$i < 4} {incr i} {
         polycov 50 viagate 50
 }
 
-# vbp and vbn buses out to the detector and kick device
-rect m2 16.5 0.3 21.15 0.7
+# vbp and vbn buses out to the switch, detector and kick device
+rect m2 16.5 0.3 20.01 0.7
 rect m2 16.0 2.075 27.0 2.475
 
-# xst3, drain on vbp, source up to vbn
-via1 20.955 0.5
-via1 22.245 0.7
-rect m2 22.115 0.52 22.375 2.475
+# xst3s, drain on vbp, gate up to pdb, source across to xst3 on st
+via1 19.88 0.5
+via12 20.1 1.275
+rect m3 19.9 1.275 20.3 7.0
+via2 20.1 7.0
+rect m1 20.32 0.385 21.355 0.615
+
+# xst3, source up to vbn
+via1 22.645 0.7
+rect m2 22.515 0.52 22.775 2.475
 
 # xst2, gate up to vbn, source down to vss
 via1 26.85 1.025
@@ -113,9 +123,9 @@ via1 25.955 0
 rect m2 25.825 -1.4 26.085 0
 
 # kick, from xst2's drain and xst3's gate up to the end of the pull-up
-via12 21.6 -0.275
+via12 22.0 -0.275
 via12 27.745 0
-rect m3 21.4 -0.45 27.945 -0.1
+rect m3 21.8 -0.45 27.945 -0.1
 rect m3 27.545 -0.45 27.945 15.5
 via12 17.145 15.3
 rect m3 16.945 15.1 27.945 15.5
@@ -133,6 +143,50 @@ for {set i 0} {$i < 4} {incr i} {
 rect m2 8.87 15.7 9.13 22.8
 via1 9 22.8
 
+# power-down pmos in the n-well, nmos beside it, every top gate pad at y = 8.07
+device xoff_p 14.7 7.02 0 $pfet w 1.1 l 0.15 nf 1 guard 0 topc 0
+device xpdi_p 16.9 7.38 0 $pfet w 1.1 l 0.15 nf 1 guard 0 botc 0
+device xpdi_n 20.2 7.7 0 $nfet w 0.5 l 0.15 nf 1 guard 0 botc 0
+device xoff_n 22.4 7.7 0 $nfet w 0.5 l 0.15 nf 1 guard 0 botc 0
+
+# pmos sources to vdd, xoff_p's through the mirror's right dummy
+rect m1 12.945 7.085 14.48 7.315
+rect m1 17.12 7.085 18.3 7.315
+
+# nmos sources joined and down to the tap bar
+rect m1 20.42 7.43 22.18 7.66
+rect m1 21.185 3.4 21.415 7.66
+
+# pd bar over the inverter's and xoff_n's gates
+foreach x {16.9 20.2 22.4} {
+    via1 $x 8.07
+}
+rect m2 16.16 7.94 22.53 8.2
+
+# pdb from the inverter's drains to xoff_p's lower gate pad
+via1 16.68 7.0
+via1 19.98 7.545
+via1 14.7 6.33
+rect m2 14.57 6.15 14.83 7.13
+rect m2 14.57 6.87 20.11 7.13
+rect m2 19.85 6.87 20.11 7.545
+
+# xoff_n's drain down to the vbn bus
+via1 22.62 7.545
+rect m2 16.0 2.075 22.75 2.475
+rect m2 22.49 2.275 22.75 7.545
+
+# xoff_p's drain onto the vbp trunk, which runs from the nmos row's vbp bus to the top edge
+via1 14.92 7.5
+rect m2 14.79 7.37 15.5 7.63
+via2 15.5 7.5
+via2 15.5 0.5
+rect m3 15.3 0.5 15.7 23.0
+
+# pd from the top edge
+via2 16.3 8.07
+rect m3 16.1 8.07 16.5 23.0
+
 # n-well and its vdd tap ring
 box -0.3um 4.6um 18.3um 21.6um
 box grow c 0.4um
@@ -145,8 +199,9 @@ ring psd psc -2.4 -12.0 29.0 22.8
 band psd psc -2.4 3.4 29.0 3.4
 via1 29.0 -1.4
 
-# ports
-pin vbp m3 8.345 2.8 8.745 3.2
+# ports, vbp and pd on the top edge toward the buffer
+pin vbp m3 15.3 22.6 15.7 23.0
+pin pd m3 16.1 22.6 16.5 23.0
 pin vdd m1 18.1 4.6 18.5 21.6
 pin vss m1 28.8 -12.0 29.2 22.8
 
