@@ -293,9 +293,9 @@ lassign $dev(m10) x y
 via1 [strip m10 0] $y
 strap [strip m10 0] $y va
 via1 [strip m10 1] $y
-set yz [expr {$y + 1.6}]
-rect m2 [expr {[strip m10 1] - 0.13}] $y [expr {[strip m10 1] + 0.13}] $yz
-strap [strip m10 1] $yz vz
+set y_vz [expr {$y + 1.6}]
+rect m2 [expr {[strip m10 1] - 0.13}] $y [expr {[strip m10 1] + 0.13}] $y_vz
+strap [strip m10 1] $y_vz vz
 
 # nulling device
 set yg [pad_y mz top]
@@ -329,6 +329,70 @@ foreach x {-14.0 14.0} {
 }
 rect m4 -15.0 [expr {$y_bus - 0.25}] [expr {$trunk(out) + 0.2}] [expr {$y_bus + 0.25}]
 
+# power-down switches
+# one pd trunk feeds every gate, below the straps of the replica and mz, out to the bias
+# core's edge
+set y_pd [expr {$y_e - 1.6}]
+set clamp_fingers 1
+set cz_fingers [expr {3 * $clamp_fingers}]
+
+proc pd_via {x y half} {
+    global y_pd
+    rect m1 [expr {$x - $half}] [expr {min($y, $y_pd) - 0.13}] [expr {$x + $half}] [expr {max($y, $y_pd)}]
+    via1 $x $y_pd
+}
+
+# v1 and vz pull-downs beside the replica, sources to the ring on their left
+# their drains sit under the v1 and vz straps, which pass over them
+set x_off -25.5
+foreach name {off_vz off_v1} y [list $y_vz $ys] {
+    place $name nfet_01v8 0.5 0.15 1 $x_off $y
+    rect m1 [expr {-$ring_x}] [expr {$y - 0.115}] [strip $name 0] [expr {$y + 0.115}]
+    via1 [strip $name 1] $y
+}
+rect m1 [expr {$x_off - 0.145}] [pad_y off_v1 top] [expr {$x_off + 0.145}] [pad_y off_vz bottom]
+pd_via $x_off [pad_y off_v1 bottom] 0.145
+
+# off_vz's top gate pad is unused, so it is grown to the minimum metal area
+set yp [pad_y off_vz top]
+rect m1 [expr {$x_off - 0.145}] [expr {$yp - 0.115}] [expr {$x_off + 0.145}] [expr {$yp + 0.185}]
+
+# clamp and cz switch fingers on their sides, drain strip up on the track at y_e and source
+# strip down to the ring
+# with its one gate pad the generator's cell is centred 0.155 um off the diffusion
+proc power_switch {name x} {
+    global psub_bottom y_e
+    set y [expr {$y_e - 0.22}]
+    device $name [expr {$x + 0.155}] $y 90 nfet_01v8 w 2.5 l 0.15 nf 1 guard 0 botc 0
+    rect m1 [expr {$x - 1.15}] $psub_bottom [expr {$x + 1.15}] [expr {$y - 0.22}]
+    foreach dx {-1.0 0 1.0} {
+        via1 [expr {$x + $dx}] $y_e
+    }
+    pd_via [expr {$x + 1.525}] $y 0.115
+}
+
+# cz switch next to mz's cz strap, then the clamp
+set pitch 3.5
+set x_cz -13.5
+set x_clamp [expr {$x_cz + $pitch * $cz_fingers}]
+set x_end [expr {$x_clamp + $pitch * ($clamp_fingers - 1)}]
+for {set i 0} {$i < $cz_fingers} {incr i} {
+    power_switch off_cz$i [expr {$x_cz + $pitch * $i}]
+}
+for {set i 0} {$i < $clamp_fingers} {incr i} {
+    power_switch clamp$i [expr {$x_clamp + $pitch * $i}]
+}
+hwire $xc [expr {$x_clamp - $pitch + 1.0}] $y_e
+hwire [expr {$x_clamp - 1.0}] [expr {$x_end + 1.0}] $y_e
+hwire -$edge [expr {$x_end + 1.525}] $y_pd
+
+# clamp drains to the out bus
+# metal 3 stays up here, clear of the capacitor, and metal 4 comes down to the bus
+via2 $x_clamp $y_e
+via3 $x_clamp $y_e
+rect m3 [expr {$x_clamp - 0.3}] [expr {$y_e - 0.3}] [expr {$x_clamp + 0.3}] [expr {$y_e + 0.3}]
+rect m4 [expr {$x_clamp - 0.3}] [expr {$y_bus - 0.25}] [expr {$x_clamp + 0.3}] [expr {$y_e + 0.2}]
+
 # ports
 proc pin_at {net layer x y} {
     pin $net $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -337,6 +401,7 @@ pin_at inp m2 [expr {-$edge + 0.2}] [pad_y pair top]
 pin_at inn m2 [expr {$edge - 0.2}] [pad_y pair bottom]
 pin_at vbp m3 $trunk(vbp) $y_e
 pin_at out m3 $trunk(out) [expr {$y_bus + 1.0}]
+pin_at pd m2 [expr {-$edge + 0.2}] $y_pd
 
 # supplies along the top and bottom of the rings
 pin vdd m1 [expr {-$ring_x - 0.2}] [expr {$nwell_top - 0.2}] [expr {$ring_x + 0.2}] [expr {$nwell_top + 0.2}]

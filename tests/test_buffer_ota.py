@@ -40,6 +40,19 @@ def test_finger_counts(tmp_path):
     assert found[("out", "vbp", "vdd", "vdd", pfet, "w=8", "l=1")] == 10
 
 
+def test_power_down_fingers(tmp_path):
+    text = type_out(tmp_path)
+    found = fingers(text)
+    switch = "sky130_fd_pr__nfet_01v8"
+    assert found[("v1", "pd", "vss", "vss", switch, "w=0.5", "l=0.15")] == 1
+    assert found[("vz", "pd", "vss", "vss", switch, "w=0.5", "l=0.15")] == 1
+    clamp = found[("out", "pd", "vss", "vss", switch, "w=2.5", "l=0.15")]
+    assert clamp >= 1
+    assert found[("cz", "pd", "vss", "vss", switch, "w=2.5", "l=0.15")] == 3 * clamp
+    gates = [line.split()[2] for line in text.splitlines() if line.startswith("x")]
+    assert gates.count("pd") == 2 + 4 * clamp
+
+
 def test_every_instance_named_once_without_multiplier(tmp_path):
     text = type_out(tmp_path)
     names = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
