@@ -7,7 +7,7 @@ LAYOUTS := buffer_ota bias_core ladder_switch r2r_ladder gain_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CI_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,fs_hot_low
-CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss_cold_low_rc_low,tt_low,tt_high,tt_cold_high,ss_cold_high,sf_cold_high,fs_cold_high
+CROSSINGS := ss_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,ff_hot_low_rc_high,ss_cold_low_rc_low,tt_low,tt_high,tt_cold_high,ss_cold_high,sf_cold_high,fs_cold_high,fs_cold_high_rc_high
 JOBS ?= 8
 FIXED_GATE := 1.2493
 

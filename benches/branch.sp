@@ -16,6 +16,9 @@ cload out vss 2p
 * the live solution, because the dead one would show the branch firing
 .nodeset v(vbp)={vdd - 0.65}
 
+* the pull-up's inner nodes carry currents far below the default 1 pa
+.options abstol=1e-15
+
 .save vcore#branch v(xbias.kick) v(xbias.vbn)
 
 .control

@@ -21,6 +21,9 @@ cload out vss 2p
 * would make a dead start look settled
 .nodeset v(vbp)={vdd - 0.65}
 
+* the pull-up's inner nodes carry currents far below the default 1 pa
+.options abstol=1e-15
+
 .control
 save out vdd_source vcore#branch
 

@@ -19,20 +19,20 @@ BAND = 2.3e-3
 STEP_LEAST = 10 * BAND
 
 # (first, last) of each window in seconds, as benches/stimulus.py is called for each bench
-# in the Makefile
+# in the Makefile; a window closes 5 ns before the next edge
 STANDBY_ENTRY = (3.0e-6, 5.5e-6)
 STANDBY_HOLD = (5.5e-6, 7.0e-6)
 STANDBY_CLOCK = (7.0e-6, 8.0e-6)
 CLOCK_MHZ = 10.0
 LIVE_BEFORE = 2.9e-6
 WAKES = (
-    ("after the supply ramp, with the code loaded in power-down", 12.0e-6, 15.0e-6),
-    ("after a 20 ns pd pulse", 15.021e-6, 18.0e-6),
+    ("after the supply ramp, with the code loaded in power-down", 12.0e-6, 14.995e-6),
+    ("after a 20 ns pd pulse", 15.021e-6, 17.995e-6),
     ("after 3 us of power-down", 21.0e-6, 24.0e-6),
 )
 RAMP_END = 12.0e-6
 RANGE_CHANGES = (
-    ("gain 1 to gain 2", 3.0e-6, 5.5e-6, "target_gain2_v", "target_gain1_v"),
+    ("gain 1 to gain 2", 3.0e-6, 5.495e-6, "target_gain2_v", "target_gain1_v"),
     ("gain 2 to gain 1", 5.5e-6, 8.0e-6, "target_gain1_v", "target_gain2_v"),
 )
 

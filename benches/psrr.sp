@@ -33,9 +33,7 @@ let rejection = -db(v(out))
 meas ac psrr_1khz_db find rejection at=1k
 meas ac psrr_100khz_db find rejection at=100k
 meas ac psrr_1mhz_db find rejection at=1meg
-set wr_singlescale
-set wr_vecnames
-wrdata psrr.dat rejection
+wrdata psrr.txt rejection
 .endc
 
 .end

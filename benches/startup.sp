@@ -52,6 +52,9 @@ cw_vref vref vss 60f $ wire load estimate
 * would make a dead start look settled
 .nodeset v(vbp)={vdd - 0.65}
 
+* the pull-up's inner nodes carry currents far below the default 1 pa
+.options abstol=1e-15
+
 .control
 save out vdd_source vcore#branch
 

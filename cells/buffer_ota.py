@@ -66,9 +66,11 @@ leakage out of v1, vz, cz and out"""),
     ("off_vz", "vz", "pd", "vss", "vss", NFET_RVT, 0.5, 0.15, 1, None),
     ("clamp", "out", "pd", "vss", "vss", NFET_RVT, 2.5, 0.15, 1, """
 out clamp, one finger of the gain network's ground switch"""),
-    ("off_cz", "cz", "pd", "vss", "vss", NFET_RVT, 2.5, 0.15, 3, """
-three clamp fingers, so that cz follows out down at entry and stays above a junction drop
-below vss, where mz's junction would conduct"""),
+    ("off_cz", "cz", "pd", "vdd", "vss", NFET_RVT, 2.5, 0.15, 3, """
+cz is held a threshold below vdd rather than at vss, so that at wake-up cc shares its charge
+with m6's 10 pF gate and lifts v1 most of the way to its operating level. from vss, v1 had to
+be charged by the first stage alone while m7 drove out, and the output overshot by up to
+19 %. three clamp fingers hold cz well above a junction drop below vss at entry"""),
 ]
 
 

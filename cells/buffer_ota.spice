@@ -402,9 +402,11 @@ xoff_vz vz pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * out clamp, one finger of the gain network's ground switch
 xclamp out pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* three clamp fingers, so that cz follows out down at entry and stays above a junction drop
-* below vss, where mz's junction would conduct
-xoff_cz_0 cz pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xoff_cz_1 cz pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xoff_cz_2 cz pd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* cz is held a threshold below vdd rather than at vss, so that at wake-up cc shares its charge
+* with m6's 10 pF gate and lifts v1 most of the way to its operating level. from vss, v1 had to
+* be charged by the first stage alone while m7 drove out, and the output overshot by up to
+* 19 %. three clamp fingers hold cz well above a junction drop below vss at entry
+xoff_cz_0 cz pd vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xoff_cz_1 cz pd vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xoff_cz_2 cz pd vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends buffer_ota

@@ -24,6 +24,7 @@ STEP_SHOWN = 1e-6
 GAINS = (1, 2)
 LOOP_CODES = (16, 128, 239)
 PLOTTED_CODE = 128
+PSRR_CORNERS = (TYPICAL, "ff_hot")
 CORE_CELLS = ("ladder_switch", "r2r_ladder", "gain_network", "buffer_ota", "bias_core")
 WIDTH_INCHES, DPI = 5.6, 100
 CAPTION_WIDTH = 110
@@ -355,6 +356,33 @@ def draw_startup(waveforms, caption, path):
     save(fig, path, caption)
 
 
+def load_psrr(folder):
+    runs = corner_folders(folder, r"(.+)_gain_([12])")
+    curves, used = {}, []
+    for corner in PSRR_CORNERS:
+        for gain in GAINS:
+            if (corner, str(gain)) not in runs:
+                raise PlotError(f"{folder} has no run at {corner} in gain {gain}")
+            used.append(runs[(corner, str(gain))])
+            freq, (rejection,) = read_waveforms(used[-1] / "psrr.txt", 1)
+            curves[(corner, gain)] = (freq, rejection)
+    return curves, f"Transistors, {netlist_of(used)}; psrr runs in {shown(folder)}"
+
+
+def draw_psrr(curves, caption, path):
+    fig, (axis,) = figure(2.8)
+    for (corner, gain), (freq, rejection) in curves.items():
+        style = "-" if corner == TYPICAL else "--"
+        axis.semilogx(freq, rejection, style, lw=0.9, label=f"{corner}, gain {gain}")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_xlim(freq[0], freq[-1])
+    axis.set_title("Supply rejection from vdd to out, code 239")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="upper right")
+    save(fig, path, caption)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet plots of a sign-off run and the model sweep")
     parser.add_argument("run", type=Path, nargs="?", default=ROOT / "build" / "signoff" / "dac8")
@@ -364,7 +392,7 @@ def main(argv):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv[1:])
 
-    benches = {name: args.run / "spec" / name for name in ("linearity", "loop", "startup", "model")}
+    benches = {name: args.run / "spec" / name for name in ("linearity", "loop", "startup", "model", "psrr")}
     for entry in args.bench:
         name, _, folder = entry.partition("=")
         if name not in benches or not folder:
@@ -380,6 +408,7 @@ def main(argv):
             ("step.png", draw_step, load_step(benches["model"])),
             ("loop.png", draw_loop, load_loop(benches["loop"])),
             ("startup.png", draw_startup, load_startup(benches["startup"])),
+            ("psrr.png", draw_psrr, load_psrr(benches["psrr"])),
         ]
     except (PlotError, model_sweep.SweepError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

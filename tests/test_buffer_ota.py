@@ -48,7 +48,7 @@ def test_power_down_fingers(tmp_path):
     assert found[("vz", "pd", "vss", "vss", switch, "w=0.5", "l=0.15")] == 1
     clamp = found[("out", "pd", "vss", "vss", switch, "w=2.5", "l=0.15")]
     assert clamp >= 1
-    assert found[("cz", "pd", "vss", "vss", switch, "w=2.5", "l=0.15")] == 3 * clamp
+    assert found[("cz", "pd", "vdd", "vss", switch, "w=2.5", "l=0.15")] == 3 * clamp
     gates = [line.split()[2] for line in text.splitlines() if line.startswith("x")]
     assert gates.count("pd") == 2 + 4 * clamp
 

@@ -271,3 +271,25 @@ def test_missing_run_fails(tmp_path):
     arguments = ["datasheet_plots", str(tmp_path / "run"), "--sweep", str(tmp_path / "sweep"),
                  "--out", str(tmp_path / "plots")]
     assert plots.main(arguments) == 1
+
+
+def test_psrr_curves_of_each_corner_and_gain(tmp_path):
+    freq = np.logspace(2, 7, 101)
+    for corner, offset in (("tt", 0.0), ("ff_hot", -3.0), ("ss_cold", 5.0)):
+        for gain in (1, 2):
+            run = tmp_path / f"{corner}_gain_{gain}"
+            run.mkdir()
+            (run / "cells.spice").write_text(EXTRACTED)
+            write_wrdata(run / "psrr.txt", freq, 80 - 20 * np.log10(freq / 100) + offset - gain)
+    curves, caption = plots.load_psrr(tmp_path)
+    assert set(curves) == {("tt", 1), ("tt", 2), ("ff_hot", 1), ("ff_hot", 2)}
+    scale, rejection = curves[("ff_hot", 2)]
+    assert np.interp(1e6, scale, rejection) == pytest.approx(80 - 80 - 3 - 2, abs=1e-6)
+    assert "extracted analog blocks" in caption
+    (tmp_path / "ff_hot_gain_2" / "psrr.txt").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.load_psrr(tmp_path)
+    (tmp_path / "ff_hot_gain_2" / "cells.spice").unlink()
+    (tmp_path / "ff_hot_gain_2").rmdir()
+    with pytest.raises(plots.PlotError, match="ff_hot in gain 2"):
+        plots.load_psrr(tmp_path)
