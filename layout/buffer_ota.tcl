@@ -358,13 +358,13 @@ set yp [pad_y off_vz top]
 rect m1 [expr {$x_off - 0.145}] [expr {$yp - 0.115}] [expr {$x_off + 0.145}] [expr {$yp + 0.185}]
 
 # clamp and cz switch fingers on their sides, drain strip up on the track at y_e and source
-# strip down to the ring
+# strip down to y_source
 # with its one gate pad the generator's cell is centred 0.155 um off the diffusion
-proc power_switch {name x} {
-    global psub_bottom y_e
+proc power_switch {name x y_source} {
+    global y_e
     set y [expr {$y_e - 0.22}]
     device $name [expr {$x + 0.155}] $y 90 nfet_01v8 w 2.5 l 0.15 nf 1 guard 0 botc 0
-    rect m1 [expr {$x - 1.15}] $psub_bottom [expr {$x + 1.15}] [expr {$y - 0.22}]
+    rect m1 [expr {$x - 1.15}] $y_source [expr {$x + 1.15}] [expr {$y - 0.22}]
     foreach dx {-1.0 0 1.0} {
         via1 [expr {$x + $dx}] $y_e
     }
@@ -376,15 +376,30 @@ set pitch 3.5
 set x_cz -13.5
 set x_clamp [expr {$x_cz + $pitch * $cz_fingers}]
 set x_end [expr {$x_clamp + $pitch * ($clamp_fingers - 1)}]
+set y_vdd [expr {$y_pd - 0.6}]
 for {set i 0} {$i < $cz_fingers} {incr i} {
-    power_switch off_cz$i [expr {$x_cz + $pitch * $i}]
+    set x [expr {$x_cz + $pitch * $i}]
+    power_switch off_cz$i $x [expr {$y_vdd - 0.2}]
+    foreach dx {-1.0 0 1.0} {
+        via1 [expr {$x + $dx}] $y_vdd
+    }
 }
 for {set i 0} {$i < $clamp_fingers} {incr i} {
-    power_switch clamp$i [expr {$x_clamp + $pitch * $i}]
+    power_switch clamp$i [expr {$x_clamp + $pitch * $i}] $psub_bottom
 }
 hwire $xc [expr {$x_clamp - $pitch + 1.0}] $y_e
 hwire [expr {$x_clamp - 1.0}] [expr {$x_end + 1.0}] $y_e
 hwire -$edge [expr {$x_end + 1.525}] $y_pd
+
+# cz switch sources to vdd
+# their strips stop short of the vss ring and a metal 2 strap below the pd trunk joins them
+# a metal 3 column over the middle finger takes the strap up to the n-well ring, and no other
+# metal 3 lies in its path
+set x_vdd [expr {$x_cz + $pitch * ($cz_fingers - 1) / 2.0}]
+hwire [expr {$x_cz - 1.0}] [expr {$x_clamp - $pitch + 1.0}] $y_vdd
+via2 $x_vdd $y_vdd
+vwire $x_vdd $y_vdd $nwell_top
+via12 $x_vdd $nwell_top
 
 # clamp drains to the out bus
 # metal 3 stays up here, clear of the capacitor, and metal 4 comes down to the bus
