@@ -320,6 +320,92 @@ with its own decks re-run under mismatch, at other seeds and cold at the high su
      - moderate
      - One absolute row on a resistance in each resistor cell's configuration.
      - ``ladder_resistance`` and ``rtop_resistance`` rows
+   * - SR15
+     - No row bounds supply rejection. On the 10 us ramp at ff_hot the output stays 2.8 mV high
+       while the core runs, because each input's gate couples about 0.19 pF to the pair's
+       n-well at vdd, about -21 dB at 1 MHz.
+     - minor
+     - A PSRR bench at code 239 in both gains, its curve in the datasheet.
+     - ``psrr`` bench with its design-target rows at 1 kHz, 100 kHz and 1 MHz
+   * - SR16
+     - dead_start starts from an idealised dead state (vbn at 0, kick at vdd). On the ss_cold
+       ramp the core's nodes sit elsewhere before it starts, and the pull-up's inner nodes carry
+       currents below the 1 pA abstol.
+     - minor
+     - abstol of 1 fA in the start-up decks, and a second release from the nodes that the
+       supply ramp leaves in the core where its current last reads under 1 % of its live value.
+     - ``startup``, ``dead_start``, ``branch`` and ``core_startup`` benches
+   * - SR17
+     - startup_kick runs ff with resistors low twice (ff_hot and ff_hot_low) and never fs with
+       resistors high, which gives the highest kick (11.06 against 8.53 mV).
+     - minor
+     - fs at -40 C and 1.98 V with resistors and capacitors high in the crossings.
+     - ``make crossings`` (corner ``fs_cold_high_rc_high``)
+
+Review of the modes plan
+------------------------
+
+The plan for power-down and range change was worked through on scratch decks of the schematics
+before it was built. Each finding was taken into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR1
+     - Pulling v1 high to let M6 clamp out turns mp1 on backwards, because inp sits at 0 V with
+       every leg at vss. The pull-up then feeds mp1, the tail, mp2 and the mirror: 73 uA at
+       ss_cold to 195 uA at ff_hot. A weak pull-up leaves v1 at 0.44 V at fs, 85 C.
+     - serious
+     - v1 pulled to vss, so M6 is off, and out clamped by an NMOS of its own.
+     - ``standby_current`` and ``power_down_entry`` rows
+   * - MR2
+     - vz tied high draws 11 to 35 uA through M10 and M11. Tied low, cz floats on Cc and is
+       carried to about -0.7 V when out falls from 1.12 V, which forward-biases Mz's junction.
+     - moderate
+     - vz pulled low, and cz held by a switch of three clamp fingers. The switch takes cz to a
+       threshold below vdd rather than to vss, for the wake-up (design notes).
+     - ``standby`` bench prints cz's lowest level at entry
+   * - MR3
+     - Holding kick low in power-down makes every wake-up wait for the pull-up's 0.1 to
+       0.3 uA: the core reaches 95 % after 0.82 us at ss_cold against 0.43 us from the dead
+       state.
+     - moderate
+     - kick left to its pull-up, which takes it to vdd, and xst3's path opened by a series
+       NMOS gated by not-pd. The planted fault ``no_xst3_switch`` leaves that switch out.
+     - ``wake_up`` row, and the fault caught by ``standby_current``
+   * - MR4
+     - wake_up and range_change judged against the run's final value cannot fail. A core that
+       never restarts leaves out at 0 V, which reads settled at once, and so does a range bit
+       that never reaches the gain network.
+     - serious
+     - Targets from operating points with pd low at the same code and range (the other range
+       for a range change), overshoot against the same target, and the window's length where
+       the band is never held.
+     - ``wake_up``, ``range_change`` and their overshoot rows; pytest of ``benches/modes.py``
+       with flat waveforms
+   * - MR5
+     - A running clock alone breaks the standby limit: nine flops at 50 MHz take about 10 uA.
+     - moderate
+     - Standby current defined with clk stopped. The datasheet gives the clock's cost per MHz.
+     - ``standby`` bench, which also runs a 10 MHz burst with pd high
+   * - MR6
+     - The reference current is not zero in power-down: the nine vref switches leak 0.47 nA
+       at tt to 50 nA at ff_hot.
+     - minor
+     - Reported beside the standby current.
+     - ``standby`` bench
+   * - MR7
+     - The wake-up budget used 7 V/us, which dates from Cc of 2.05 pF. With 2.5 pF it is about
+       5.5 V/us at ss_cold.
+     - minor
+     - Budget corrected.
+     - ``wake_up`` row
 
 Findings covered by the model, the register checks and the flow
 ---------------------------------------------------------------
