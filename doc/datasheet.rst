@@ -59,6 +59,10 @@ Pins
      - input
      - CMOS
      - 0: gain 1 (2.344 mV steps), 1: gain 2 (4.688 mV steps)
+   * - pd
+     - input
+     - CMOS, asynchronous
+     - high: power-down. out is held at 0 V and the register keeps its contents
    * - out
      - output
      - 37 mV to 1.12 V
@@ -82,7 +86,37 @@ Register
      - output range, loaded with the code
 
 Codes 16 to 239 are specified. The output at the reset code is near 0 V and is not specified. A
-change of range at code N moves the output by N x 2.344 mV. Its settling was not simulated.
+change of range at code N moves the output by N x 2.344 mV, and settles as a code step does (range
+change below).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 52
+
+   * - Mode
+     - pd
+     - out
+     - Blocks
+   * - normal
+     - low
+     - code x 2.344 mV x gain
+     - all running
+   * - power-down
+     - high
+     - held at 0 V by an NMOS clamp
+     - bias core and buffer off, every ladder leg at vss, register and range as loaded
+
+pd acts at once and needs no clock. It is not a register bit, so rst_n, load and clk act as in
+normal mode, and a code or range loaded while pd is high is on out after pd falls. When pd falls,
+the bias core restarts through its start-up branch and the buffer drives out to the loaded code.
+The standby current is given with clk stopped, because each MHz of clock costs more supply current
+than the whole converter leaks in power-down. The reference draws only the leakage of its nine
+switches. With pd high during a supply ramp from 0 V, out follows the supply while vdd is below
+about 0.55 V, because neither the clamp nor the bias core's pull-ups conduct there, and is held at
+0 V above it.
 
 Operating conditions
 --------------------
@@ -281,6 +315,142 @@ edge is at tt, 0.252 us. The start-up branch's kick node, with the core running 
 1.98 V, where its pull-up is strongest, sits at 7.9 to 9.7 mV over the five processes (extracted). Supply current
 is given at tt only, as the specification states it. The supply current at ff_hot, where no limit
 applies, was not part of the run.
+
+Power-down, wake-up and range change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Code 239 loaded in gain 2, load 2 pF. Each time is judged against the operating point with pd low
+at the code and range that out must reach, with a band of 2.3 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 9 9 9 8 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - supply current in power-down
+     - pd high, clk stopped, reference current apart
+     - STANDBY_MIN
+     - STANDBY_TYP
+     - STANDBY_MAX
+     - uA
+     - extracted
+   * - reference current in power-down
+     - the nine switches' leakage
+     - REF_MIN
+     - REF_TYP
+     - REF_MAX
+     - nA
+     - extracted
+   * - clock current in power-down
+     - per MHz of clk, load low
+     - CLOCK_MIN
+     - CLOCK_TYP
+     - CLOCK_MAX
+     - uA/MHz
+     - extracted
+   * - power-down entry
+     - pd rising to out below 2.3 mV
+     - ENTRY_MIN
+     - ENTRY_TYP
+     - ENTRY_MAX
+     - us
+     - extracted
+   * - wake-up
+     - pd falling to out within 2.3 mV, worst of: after a supply ramp with pd high, after a
+       20 ns pd pulse, after 3 us of power-down
+     - WAKE_MIN
+     - WAKE_TYP
+     - WAKE_MAX
+     - us
+     - extracted
+   * - wake-up overshoot
+     - beyond the operating point, of the step, worst of the three
+     -
+     - WAKEOV_TYP
+     - WAKEOV_MAX
+     - %
+     - extracted
+   * - range change
+     - gain 1 to 2 and 2 to 1, worse edge
+     - RANGE_MIN
+     - RANGE_TYP
+     - RANGE_MAX
+     - us
+     - extracted
+   * - range change overshoot
+     - worse edge
+     -
+     - RANGEOV_TYP
+     - RANGEOV_MAX
+     - %
+     - extracted
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+From vdd to out at code 239, with the code bits and range driven from vdd as the register drives
+them. The pair's n-well sits at vdd, so each input couples to the supply and the rejection falls
+above the loop's bandwidth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 9 9 9 8 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - PSRR
+     - 1 kHz, gain 1
+     - PSRR1K1_MIN
+     - PSRR1K1_TYP
+     -
+     - dB
+     - extracted
+   * - PSRR
+     - 1 kHz, gain 2
+     - PSRR1K2_MIN
+     - PSRR1K2_TYP
+     -
+     - dB
+     - extracted
+   * - PSRR
+     - 100 kHz, gain 1
+     - PSRR100K1_MIN
+     - PSRR100K1_TYP
+     -
+     - dB
+     - extracted
+   * - PSRR
+     - 100 kHz, gain 2
+     - PSRR100K2_MIN
+     - PSRR100K2_TYP
+     -
+     - dB
+     - extracted
+   * - PSRR
+     - 1 MHz, gain 1
+     - PSRR1M1_MIN
+     - PSRR1M1_TYP
+     -
+     - dB
+     - extracted
+   * - PSRR
+     - 1 MHz, gain 2
+     - PSRR1M2_MIN
+     - PSRR1M2_TYP
+     -
+     - dB
+     - extracted
 
 Register timing and area
 ------------------------

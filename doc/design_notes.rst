@@ -1414,6 +1414,118 @@ taken out of ``flow/constraint.sdc``, ``signoff sim signoff/dac8.toml flow`` fai
 with "no timed max or min path from input load", while the routed design and its slacks were
 otherwise unchanged (setup 12.746 ns, hold 0.2418 ns in the clean run).
 
+Power-down
+----------
+
+pd is an asynchronous input. The register forces its eight code outputs low while pd is high
+(one ``nor2b_1`` a bit after its flop), so every ladder leg goes to vss through the switch
+that is already drawn, and the flops keep the code and range. The gating sits in the register
+rather than in the switch, so the nine drawn switches stay as they are. The flow times pd as a
+data input (5 ns in and 5 ns out of a 20 ns period), which one gate meets with room. Yosys is
+kept off the kit's lpflow cells, which belong to designs with more than one power domain.
+
+In the bias core, a PMOS pulls vbp to vdd and an NMOS pulls vbn to vss. kick is left to its
+pull-up, which takes it to vdd, so that pd falling is a start from the dead state and xst3 fires
+at once. xst3s, an NMOS gated by not-pd in series with xst3, opens the start-up path that would
+otherwise run from the pulled-up vbp into the pulled-down vbn. With it left out (the planted fault
+``no_xst3_switch``) the bias core alone draws 87 uA at tt and 102 uA at ff_hot in power-down
+(scratch deck of the cell, schematic and extraction alike), against 0.4 nA and 67 nA with it.
+
+In the buffer, vbp at vdd turns off the tail, M7 and M8. v1 and vz are pulled to vss, and out is
+clamped to vss by one 2.5/0.15 nfet_01v8 finger. cz is held by three such fingers, whose sources
+go to vdd, so cz sits a threshold below vdd (0.31 to 0.41 V above vss at its lowest during entry,
+``standby`` bench) rather than being carried below vss when out falls.
+
+Why cz is held high
+   With cz held at vss as first planned, the wake-up overshot by up to 18.6 % of its step on the
+   extracted core (fs_hot_low, after a 20 ns pd pulse; 12.2 % there after the supply ramp, 11.7 %
+   at tt). Cause: v1 sits at 0 V in power-down and must come back to its operating level of about
+   0.375 V across M6's gate, about 10 pF, while M7 already drives out. With cz at vss, Cc brings no
+   charge to v1 at wake-up and the first stage charges it alone, so out runs on past its target.
+   A full-scale code step, which starts with v1 near its operating point, overshoots by 0.7 % at
+   tt. Attempts, each a scratch copy of the schematic at tt with the wake-up after a 20 ns pulse
+   and after 3 us of power-down (overshoot of each, in percent of the step):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20 20
+
+      * - Change
+        - 20 ns pulse
+        - 3 us
+      * - cz and v1 at vss, as planned
+        - 14.7
+        - 9.2
+      * - vz left to M8 in power-down
+        - 15.2
+        - 9.3
+      * - cz left floating
+        - 25.1
+        - 19.9
+      * - ladder legs left at their code
+        - 14.8
+        - 10.0
+      * - 2 pF on vbp, for a slower bias start
+        - 15.2
+        - 12.9
+      * - 300 kohm in series with M7's gates
+        - 31.7
+        - 31.3
+      * - v1 pulled down by a weak 0.42/8 device
+        - 2.4
+        - 9.5
+      * - v1 left floating (not allowed, shown for the cause)
+        - 1.7
+        - 0.9
+      * - cz held a threshold below vdd
+        - 0.7
+        - 0.7
+
+   At wake-up Mz turns on and Cc, charged to about vdd less a threshold, shares its charge with
+   M6's gate, which lifts v1 most of the way to its operating level. On the extracted core the
+   wake-up overshoot is then at most 3.5 % over the five corners (``signoff sim`` of
+   ``wake_up``), and the wake-up takes 0.34 to 0.87 us. In power-down the held cz leaks through
+   Mz, whose gate is low, into v1, which adds about 25 nA at tt to the standby current.
+
+Standby current
+   The standby row sees the whole macro: the register's flops and gates, the switch drivers, the
+   buffer's off current with vbp at vdd and the bias core's. At fs_hot_low, where fast PMOS leak
+   most and the pull-downs are slow, it is 0.55 uA, and at tt 0.03 uA. The reference current in
+   power-down is the nine vref switches' leakage, 0.02 nA at ss_cold to 45 nA at ff_hot. A 10 MHz
+   clock with load low adds 0.06 to 0.11 uA per MHz over the five corners, less than the
+   0.2 uA per MHz that the plan took from the kit's Liberty.
+
+Power-up with pd high
+   With pd high through a supply ramp from 0 V, out follows the supply while vdd is below about
+   0.55 V, up to 0.47 V at fs_hot_low (90 mV at ss_cold), because there neither the clamp's gate
+   nor the bias core's pull-ups have drive. Above it out is held at 0 V, and the wake-up after
+   the ramp is met at every corner. No row bounds this, and the datasheet states it.
+
+Range change and gain-1 steps
+   A range change at code 239 settles within 0.32 us and overshoots by at most 5.9 % of its
+   step, at fs_hot_low (``range_change`` bench). Large steps overshoot most at fs_hot_low,
+   where the output's PMOS source is fast and M6 slow: at the end of a slew, v1 must move back
+   to its operating level across M6's gate while M7 drives out, as at wake-up. A gain-1 step
+   from code 6 to 239 on the extracted core at fs_hot_low (scratch copy of the range bench, as
+   drawn before cz was moved) overshot by 5.75 % (31 mV) and settled in 0.191 us. With the tail
+   at 1.5 times its current the slew is faster and the overshoot 19.1 %. With Cc at 1.5 times
+   its value it is 0.49 %, and the step settles in 0.219 us. Halving the overshoot therefore
+   takes a Cc between 2.5 and 3.75 pF, up to one more 25 um plate of MIM (625 um2), and slows
+   every step by up to 15 % (0.191 to 0.219 us here), with the crossover lower by as much. The
+   design keeps Cc at 2.5 pF, and the overshoot rows hold at 10 %.
+
+Dead start from the ramp's own dead state
+   abstol is 1 fA in the start-up decks, because the pull-up's inner nodes carry currents below
+   the default 1 pA. The dead_start bench releases the core twice at full supply: from the
+   idealised dead state (vbp at vdd, vbn at 0 V, kick at vdd) and from the nodes that a 10 us
+   supply ramp leaves in the core where its current last reads under 1 % of its live value. At
+   tt and ss_cold that point comes near 1.35 V of supply, with vbn at 0.17 to 0.30 V and kick at
+   0.81 to 0.95 V. At the three hot corners leakage passes 1 % already near 0.4 to 0.6 V of
+   supply, where kick is still near 0 V and vbn at 0.27 to 0.32 V. The release from that state
+   takes 0.61 to 0.92 us against 0.29 to 0.44 us from the idealised one (``signoff sim`` of
+   ``dead_start`` at the five corners on the extracted core, commit ef70af3). In the
+   crossings' configuration, fs at -40 C and 1.98 V with resistors high gives 0.54 us.
+
 Failures and fixes
 ------------------
 

@@ -155,7 +155,7 @@ def test_constraints_time_every_port(netlist, corner, tmp_path):
 @pytest.mark.parametrize("corner", LIBERTY)
 def test_input_without_input_delay_fails(netlist, corner, tmp_path):
     sdc = edited_sdc(tmp_path, r"^set data_inputs \[all_inputs -no_clocks\]$",
-                     "set data_inputs [get_ports {rst_n code[*] range}]", 1)
+                     "set data_inputs [get_ports {rst_n code[*] range pd}]", 1)
     code, output, errors = check(netlist, sdc, corner)
     assert code != 0, output
     assert errors == ["no timed max or min path from input load"], output

@@ -12,20 +12,29 @@ drawn from the kit's device generators and signed off on its extracted layout.
 ```
  code[7:0] range        +-----------+  q[7:0]  +----------------+  leg[7:0]  +-----------+  lad
  clk load rst_n ------->| dac8_ctrl |--------->| ladder_switch  |=========> | r2r_ladder|------+
-                        | register  |          | x8 (+1 held at |  term      | 25 units  |      |
-                        +-----------+          |  0 on term)    |----------> +-----------+      |
-                              | range_q        +----------------+                               |
-                              |                   ^ vref (0.6 V)                                v
-                              |            +--------------+        +----------------+  inp
-                              +----------->| gain_network |<--out--| buffer_ota     |<----------+
-                                           | Rtop, Rbot,  |--fb--->| inn            |---> out (2 pF)
-                                           | two switches |        | Mz, Cc, replica|
-                                           +--------------+        +----------------+
-                                                                         ^ vbp
-                                                                   +-----------+
-                                                                   | bias_core |
+                        | register, |          | x8 (+1 held at |  term      | 25 units  |      |
+ pd ---------+--------->| q low in  |          |  0 on term)    |----------> +-----------+      |
+             |          | pd        |          +----------------+                               |
+             |          +-----------+             ^ vref (0.6 V)                                v
+             |                | range_q    +--------------+        +----------------+  inp
+             |                +----------->| gain_network |<--out--| buffer_ota     |<----------+
+             |                             | Rtop, Rbot,  |--fb--->| inn, out clamp |---> out (2 pF)
+             |                             | two switches |        | Mz, Cc, replica|
+             |                             +--------------+        +----------------+
+             |                                                        ^ vbp    ^ pd
+             |                                                     +-----------+
+             +---------------------------------------------------->| bias_core |
                                                                    +-----------+
 ```
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vref | input | 0.6 V ladder reference, through about 100 ohm |
+| clk, rst_n, load | input | register clock, asynchronous reset (low), load enable |
+| code[7:0], range | input | code, and gain 1 (0) or 2 (1), loaded at a rising clk edge with load high |
+| pd | input | asynchronous power-down (high): out held at 0 V, register kept |
+| out | output | 37 mV to 1.12 V into 2 pF |
 
 ## Results
 
