@@ -600,6 +600,10 @@ into ``build/ci/4164e31``) and runs the model sweep from its parameters.
 
    Output and core current on a 10 us supply ramp at tt and ss_cold, extracted.
 
+.. figure:: plots/psrr.png
+
+   Supply rejection from vdd to out at code 239 in both gains at tt and ff_hot, extracted.
+
 .. figure:: plots/buffer_ota.png
 
    Drawn buffer_ota.
