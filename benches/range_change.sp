@@ -13,24 +13,12 @@ xdut vdd 0 vref clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 r
 cload out 0 2p
 .nodeset v(xdut.xanalog.vbp)={vdd - 0.65}
 
-* targets: a second analog chain with static bits at code 239, solved at dc in each range
+* targets: code 239 on static bits, solved at dc in each range
+.include $ROOT/benches/target_239.spice
 vfinal vfinal 0 {vdd}
-vrefsrc_final vref_final_src 0 {vref}
-rref_final vref_final_src vref_final 100
-vhigh high_in 0 {vdd}
 vrange range_in 0 0
-xb0 high_in 0 0 vfinal vfinal b0 sky130_fd_sc_hd__buf_2
-xb1 high_in 0 0 vfinal vfinal b1 sky130_fd_sc_hd__buf_2
-xb2 high_in 0 0 vfinal vfinal b2 sky130_fd_sc_hd__buf_2
-xb3 high_in 0 0 vfinal vfinal b3 sky130_fd_sc_hd__buf_2
-xb4 0 0 0 vfinal vfinal b4 sky130_fd_sc_hd__buf_2
-xb5 high_in 0 0 vfinal vfinal b5 sky130_fd_sc_hd__buf_2
-xb6 high_in 0 0 vfinal vfinal b6 sky130_fd_sc_hd__buf_2
-xb7 high_in 0 0 vfinal vfinal b7 sky130_fd_sc_hd__buf_2
-xbr range_in 0 0 vfinal vfinal range_final sky130_fd_sc_hd__buf_2
-xfinal b0 b1 b2 b3 b4 b5 b6 b7 range_final vref_final fb_final fb_final out_final 0 vfinal 0 dac8_analog
-cload_final out_final 0 2p
-.nodeset v(xfinal.vbp)={vdd - 0.65}
+xtarget out_final range_in vfinal 0 target_239
+.nodeset v(xtarget.xanalog.vbp)={vdd - 0.65}
 
 .control
 save v(out) v(out_final) v(vfinal)
