@@ -1436,6 +1436,13 @@ clamped to vss by one 2.5/0.15 nfet_01v8 finger. cz is held by three such finger
 go to vdd, so cz sits a threshold below vdd (0.31 to 0.41 V above vss at its lowest during entry,
 ``standby`` bench) rather than being carried below vss when out falls.
 
+Every node has a path in power-down: lad, the legs and term at vss through the switches; vbp, s1
+to s3 and kick at vdd; vbn, rtop, pdb and st near vss (st through xst3, whose gate is
+at vdd); v1, vz, va and d2 at vss; cz near vdd less a threshold; fb at out through the bypass in
+gain 1 and at vss through the ground switch in gain 2; out at vss through the clamp. The pair's
+tail is the one node held only by leakage, between the tail's off PMOS and the pair, whose gates
+are at 0 V, so it cannot rise above a PMOS threshold.
+
 Why cz is held high
    With cz held at vss as first planned, the wake-up overshot by up to 18.6 % of its step on the
    extracted core (fs_hot_low, after a 20 ns pd pulse; 12.2 % there after the supply ramp, 11.7 %
