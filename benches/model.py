@@ -48,6 +48,17 @@ CHARGE_START = 1e-6
 VSAT7 = 0.1
 N_PAIR = 1.3
 
+# wake-up on the model and the transistors, each from its operating point in power-down: pd
+# falls at RELEASE and the run ends a window later. the transistors wake in 0.3 to 0.6 us
+WAKE_CODE, WAKE_GAIN = 239, 2
+RELEASE = 0.1e-6
+WAKE_WINDOW = 2e-6
+
+# core block run: pd falls 20 ns after the start, with the core off from its initial point
+CORE_RELEASE = 20e-9
+CORE_WINDOW = 0.5e-6
+CLAMP_DRAIN = 10e-3
+
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 MILLER_CAP = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -88,6 +99,138 @@ def settle_time(time, value, start, stop, target, band=BAND):
     t0, t1 = time[last], time[last + 1]
     e0, e1 = error[last], error[last + 1]
     return t0 + (e0 - band) / (e0 - e1) * (t1 - t0) - start
+
+
+def wake_time(time, value, start, stop, target, band=BAND):
+    """Time from pd falling at start until the output last enters the band about target, an
+    operating point. An output still outside the band at stop gives the window's length,
+    stop - start. An output inside the band when pd falls was never held off, which is an error."""
+    time, value = _window(time, value, start, stop)
+    error = np.abs(value - target)
+    if error[0] <= band:
+        raise ValueError(f"the output is {error[0] * 1e3:.3g} mV from its target of {target:.6g} V "
+                         f"when pd falls, so power-down did not hold it")
+    last = np.nonzero(error > band)[0][-1]
+    if last + 1 >= len(time):
+        return stop - start
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return t0 + (e0 - band) / (e0 - e1) * (t1 - t0) - start
+
+
+def wake_error(model_time, transistor_time, length):
+    """Model's wake-up time against the transistors', in percent of the transistors'. Two
+    outputs that both run to the window's length are not compared."""
+    if not (np.isfinite(model_time) and np.isfinite(transistor_time)) or transistor_time <= 0:
+        raise ValueError(f"no wake-up time to compare: model {model_time}, transistors {transistor_time}")
+    if model_time >= length and transistor_time >= length:
+        raise ValueError("neither the model nor the transistors wake within the run")
+    return 100 * abs(model_time - transistor_time) / transistor_time
+
+
+def level_at(time, value, at):
+    """The waveform's value at a time that it covers, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise ValueError("waveform must be two columns of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds non-finite values")
+    if np.any(np.diff(time) < 0) or not time[0] <= at <= time[-1]:
+        raise ValueError(f"waveform does not cover {at:.6g} s in order")
+    return float(np.interp(at, time, value))
+
+
+def fit_bias_state(time, current, start, reference, stop=None):
+    """Delay and time constant of the bias core's start after pd falls at start, from the
+    buffer's supply current against its operating point, reference: the current's last rises
+    through half and through nine tenths of reference, held to 1 - exp(-(t - delay) / tau)."""
+    time = np.asarray(time, dtype=float)
+    if stop is None:
+        stop = time[-1] if time.ndim == 1 and len(time) else start
+    time, current = _window(time, current, start, stop)
+    if not reference > 0:
+        raise ValueError(f"the operating point draws no supply current ({reference:.3g} A)")
+    share = current / reference
+    crossings = []
+    for level in (0.5, 0.9):
+        below = np.nonzero(share < level)[0]
+        if len(below) == 0 or below[-1] + 1 >= len(time):
+            raise ValueError(f"the supply current does not rise through {level:.0%} of its operating "
+                             f"point after pd falls")
+        k = below[-1]
+        crossings.append(time[k] + (level - share[k]) / (share[k + 1] - share[k])
+                         * (time[k + 1] - time[k]) - start)
+    half, most = crossings
+    tau = (most - half) / np.log(5)
+    # a rise that reaches half sooner than an exponential from pd falling gets no delay
+    return dict(tdelay=max(half - tau * np.log(2), 0.0), tbias=tau)
+
+
+def clamp_resistance(voltage, current):
+    """On-resistance of the out clamp from its drain voltage and the current that it sinks."""
+    if not (np.isfinite(voltage) and np.isfinite(current)) or voltage <= 0 or current <= 0:
+        raise ValueError(f"the clamp sinks {current:.3g} A at {voltage:.3g} V")
+    return voltage / current
+
+
+def off_capacitance(total, miller, gate_drain):
+    """Capacitance of out besides the miller capacitor and m6's gate-drain capacitance, from
+    the total on out with v1 and cz held at vss, where m6 is off."""
+    if not all(np.isfinite(x) for x in (total, miller, gate_drain)):
+        raise ValueError("the capacitance on out is not a number")
+    rest = total - miller - gate_drain
+    if rest <= 0:
+        raise ValueError(f"out carries {total:.3g} F with m6 off, no more than its miller and "
+                         f"gate-drain capacitors ({miller:.3g} F, {gate_drain:.3g} F)")
+    return rest
+
+
+def read_points(text, name):
+    """Rows printed as 'name = x y' by ngspice, at least five of them."""
+    rows = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    try:
+        points = np.array(rows, dtype=float)
+    except ValueError as garbled:
+        raise SimulationError(f"{name} holds a value that is not a number") from garbled
+    if len(points) < 5 or not np.all(np.isfinite(points)):
+        raise SimulationError(f"{name} has {len(points)} usable rows, not five or more")
+    return points
+
+
+def fit_gate_shape(levels, capacitance, v1q, gate_drain, above=0.1):
+    """Shape of the capacitance on v1 against its level, up to above over v1q, as the model
+    writes it: (1 + depth tanh((v - knee) / width)) / (1 + depth tanh((v1q - knee) / width)),
+    fitted to the measured capacitance less m6's gate-drain part, against its value at v1q. A
+    grid of knees and widths, each with its best depth."""
+    levels = np.asarray(levels, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if levels.ndim != 1 or levels.shape != capacitance.shape or np.any(np.diff(levels) <= 0):
+        raise ValueError("v1 capacitance data are garbled or out of order")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(capacitance))):
+        raise ValueError("v1 capacitance data hold non-finite values")
+    keep = levels <= v1q + above
+    if keep.sum() < 5 or not levels[0] < v1q < levels[keep][-1]:
+        raise ValueError(f"v1 capacitance data do not span v1q = {v1q:.3g} V")
+    reference = float(np.interp(v1q, levels, capacitance)) - gate_drain
+    if reference <= 0 or np.any(capacitance[keep] <= gate_drain):
+        raise ValueError("v1 carries no capacitance besides m6's gate-drain part")
+    level, share = levels[keep], (capacitance[keep] - gate_drain) / reference
+    best = None
+    for knee in np.linspace(0.0, 0.8, 81):
+        for width in np.geomspace(0.03, 0.5, 60):
+            slope, middle = np.tanh((level - knee) / width), np.tanh((v1q - knee) / width)
+            column = slope - share * middle
+            depth = float(np.dot(column, share - 1) / np.dot(column, column))
+            if abs(depth) >= 0.95:
+                continue
+            misfit = float(np.sqrt(np.mean(((1 + depth * slope) / (1 + depth * middle) - share) ** 2)))
+            if best is None or misfit < best[0]:
+                best = (misfit, depth, knee, width)
+    if best is None or best[0] > 0.1:
+        raise ValueError("no shape fits the capacitance on v1 within 10 %")
+    misfit, depth, knee, width = best
+    return dict(c1_depth=depth, c1_knee=float(knee), c1_width=float(width), gate_misfit=misfit)
 
 
 def _least_squares(columns, target):
@@ -445,6 +588,41 @@ def tail_copy(netlist):
     return ".subckt tail_copy drain vbp vdd\n" + "\n".join(lines) + "\n.ends tail_copy\n"
 
 
+def clamp_copy(netlist):
+    """A subcircuit holding buffer_ota's power-down clamp on out."""
+    rename = {"out": "drain", "pd": "gate"}
+    lines = []
+    for words in _subcircuits(netlist).get("buffer_ota", []):
+        if len(words) < 6 or not words[0].startswith("x") or "nfet" not in words[5]:
+            continue
+        if words[2] == "pd" and {words[1], words[3]} == {"out", "vss"} and words[4] == "vss":
+            lines.append(" ".join([words[0]] + [rename.get(n, n) for n in words[1:5]] + words[5:]))
+    if not lines:
+        raise SimulationError("no power-down clamp on out in buffer_ota")
+    return ".subckt clamp_copy drain gate vss\n" + "\n".join(lines) + "\n.ends clamp_copy\n"
+
+
+def probe_copy(netlist):
+    """buffer_ota as buffer_probe, with v1 and cz brought out as two more ports."""
+    lines, inside, nets = [], False, set()
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "buffer_ota":
+            inside = True
+            lines.append(" ".join([words[0], "buffer_probe"] + words[2:] + ["v1", "cz"]))
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            lines.append(".ends buffer_probe")
+            break
+        elif inside:
+            lines.append(line)
+            nets.update(word.lower() for word in words[1:])
+    if not inside or not lines[-1].startswith(".ends"):
+        raise SimulationError("no buffer_ota in the netlist")
+    if not {"v1", "cz"} <= nets:
+        raise SimulationError("buffer_ota has no v1 or no cz net")
+    return "\n".join(lines) + "\n"
+
+
 def _sweep(drain_voltage, current, name):
     """A DC sweep's drain voltages and current magnitudes, at least 20 finite points."""
     drain_voltage = np.asarray(drain_voltage, dtype=float)
@@ -618,7 +796,8 @@ def ladder_bits():
 
 def model_card(params):
     names = ("rtop rbot rbypass ctop cfb cnet rlad cunit clad weight0 weight1 weight2 weight3 weight4 weight5 weight6 weight7 qch cgs cgb vos itail gm1 gm1_low lambda_pair c1 v1q cc rz rz_low "
-             "ic npair ctail vsat_pair vsd_ref lambda_tail vsat_tail vsg_offset vsg_slope vsrc_mid d2q vtm cm clmm cgd6 i7 clm7 gm6 gm6_low r2 vmid c2 c2_low vsat6 vsat7 vlow").split()
+             "ic npair ctail vsat_pair vsd_ref lambda_tail vsat_tail vsg_offset vsg_slope vsrc_mid d2q vtm cm clmm cgd6 i7 clm7 gm6 gm6_low r2 vmid c2 c2_low vsat6 vsat7 vlow "
+             "rclamp vcz_off tdelay tbias c2x c1_depth c1_knee c1_width").split()
     return ".model dac8model dac8 " + " ".join(f"{name}={params[name]:.6g}" for name in names)
 
 
@@ -656,6 +835,8 @@ def extract(workdir, header, netlist):
     (workdir / "tail_copy.spice").write_text(tail_copy(text))
     (workdir / "mirror_copy.spice").write_text(mirror_copy(text))
     (workdir / "pair_copy.spice").write_text(pair_copy(text))
+    (workdir / "clamp_copy.spice").write_text(clamp_copy(text))
+    (workdir / "probe_copy.spice").write_text(probe_copy(text))
     includes = [header, netlist, "miller.spice", "ladder_bits.spice"]
 
     log = run_deck(workdir, "blocks", includes)
@@ -744,6 +925,24 @@ def extract(workdir, header, netlist):
     # the output conductance at the bottom of the range sets the second stage's triode shape
     params["vsat7"] = VSAT7
     params["vsat6"] = triode_saturation(params["vlow"], 1 / low["r2"], params, vdd)
+
+    # power-down: the clamp's resistance, and the core's start from its dead state after pd
+    # falls, seen in the supply current of its buffer
+    log = run_deck(workdir, "core_wake", [header, netlist, "clamp_copy.spice"],
+                   f".param release={CORE_RELEASE:.6g} window={CORE_WINDOW:.6g}")
+    found = read_figures(log, ["meter_op", "clamp_current", "cz_off"])
+    params["rclamp"] = clamp_resistance(CLAMP_DRAIN, found["clamp_current"])
+    params["vcz_off"] = found["cz_off"]
+    core = load_columns(workdir / "core_wake.txt", 2)
+    params.update(fit_bias_state(core[:, 0], core[:, 1], CORE_RELEASE, found["meter_op"]))
+
+    # v1 starts from vss after power-down, where m6's gate holds less charge than at v1q, and
+    # out slews with m6 off
+    log = run_deck(workdir, "probe", [header, netlist, "probe_copy.spice"])
+    params["c2x"] = off_capacitance(read_figures(log, ["out_off"])["out_off"], operating["cc_meas"],
+                                    params["cgd6"])
+    points = read_points(log, "v1_point")
+    params.update(fit_gate_shape(points[:, 0], points[:, 1], params["v1q"], params["cgd6"]))
     return params
 
 
@@ -762,8 +961,8 @@ def targets(workdir, header, netlist, card):
         lines.append(f"vrange{name} range{name} 0 {{{gain - 1} * vdd}}")
         lines.append(f"vref{name} vref_source{name} 0 {{vref}}")
         lines.append(f"rref{name} vref_source{name} vref{name} 100")
-        lines.append(f"x{name} {bits} range{name} vref{name} fb{name} fb{name} out{name} vdd 0 dac8_analog")
-        lines.append(f"n{name} model{name} mfb{name} mfb{name} vref{name} range{name} {bits} vdd 0 dac8model")
+        lines.append(f"x{name} {bits} range{name} vref{name} fb{name} fb{name} out{name} 0 vdd 0 dac8_analog")
+        lines.append(f"n{name} model{name} mfb{name} mfb{name} vref{name} range{name} {bits} 0 vdd 0 dac8model")
         names.append(name)
     lines += [".control", f"pre_osdi {OSDI}", "op"]
     for name in names:
@@ -796,6 +995,22 @@ def step(workdir, header, netlist, card, first, second, gain, hold, level):
     model = settle_edges(workdir / f"{label}_model.txt", level[first, gain][1], level[second, gain][1],
                          hold)
     return transistors, model
+
+
+def wake(workdir, header, netlist, card, level):
+    """Wake-up times of the transistors and of the model at WAKE_CODE in WAKE_GAIN, each from
+    pd falling to its own operating point, and the model's output at the end of power-down."""
+    extra = f".param release={RELEASE:.6g} window={WAKE_WINDOW:.6g} {bit_levels('code', WAKE_CODE)}"
+    transistor_target, model_target = level[WAKE_CODE, WAKE_GAIN]
+    run_deck(workdir, "wake", [header, netlist, ROOT / "cells" / "dac8.spice"], extra,
+             label="wake_transistors")
+    data = load_columns(workdir / "wake_transistors.txt", 2)
+    transistors = wake_time(data[:, 0], data[:, 1], RELEASE, RELEASE + WAKE_WINDOW, transistor_target)
+    run_deck(workdir, "wake_model", [header], f"{card}\n{extra}\n.control\npre_osdi {OSDI}\n.endc")
+    data = load_columns(workdir / "wake_model.txt", 2)
+    model = wake_time(data[:, 0], data[:, 1], RELEASE, RELEASE + WAKE_WINDOW, model_target)
+    asleep = level_at(data[:, 0], data[:, 1], RELEASE)
+    return transistors, model, asleep
 
 
 def read_transfer(path):
@@ -848,6 +1063,8 @@ def main():
         events = [(name, first, second, gain,
                    step(workdir, header, netlist, card, first, second, gain, hold, level))
                   for name, first, second, gain, hold in EVENTS]
+        woken = wake(workdir, header, netlist, card, level)
+        wake_pct = wake_error(woken[1], woken[0], WAKE_WINDOW)
         margins = phase_margin(workdir, header, card)
         figures = {gain: linearity.linearity(outputs)
                    for gain, outputs in static_transfer(workdir, header, card).items()}
@@ -875,6 +1092,19 @@ def main():
             for fast in model:
                 print(f"settle_us = {fast * 1e6:.6g}")
         print(f"{name} = {max(errors):.6g}")
+    print(f"* core start after pd falls: delay {params['tdelay'] * 1e9:.2f} ns, time constant "
+          f"{params['tbias'] * 1e9:.2f} ns; out clamp {params['rclamp']:.1f} ohm; cz held at "
+          f"{params['vcz_off'] * 1e3:.0f} mV; out with the "
+          f"second stage off {params['c2x'] * 1e12:.3f} pF of the fit's {params['c2'] * 1e12:.3f} pF")
+    print(f"* capacitance on v1 against its level: depth {params['c1_depth']:.3f}, knee "
+          f"{params['c1_knee'] * 1e3:.0f} mV, width {params['c1_width'] * 1e3:.1f} mV, misfit "
+          f"{100 * params['gate_misfit']:.2f} % rms")
+    print(f"* wake-up at {WAKE_CODE} in gain {WAKE_GAIN} from pd falling: transistors "
+          f"{woken[0] * 1e6:.4f} us, model {woken[1] * 1e6:.4f} us, {wake_pct:.1f} %")
+    print(f"wake_transistors_us = {woken[0] * 1e6:.6g}")
+    print(f"wake_model_us = {woken[1] * 1e6:.6g}")
+    print(f"wake_error_pct = {wake_pct:.6g}")
+    print(f"pd_out_mv = {abs(woken[2]) * 1e3:.6g}")
     for name, value in margins.items():
         print(f"* model phase margin at code {name[2:].replace('_', ' in gain ')}: {value:.2f} deg")
     print(f"pm_deg = {min(margins.values()):.6g}")

@@ -82,7 +82,7 @@ def deck(corner, gain, header, card):
         f"vrange range 0 {'{vdd}' if gain == 2 else 0}",
         *bits,
         "",
-        "nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model",
+        "nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model",
         "cload out 0 2p",
         "",
         ".options reltol=1e-6 method=gear rshunt=1e12",

@@ -254,6 +254,311 @@ def test_settle_edges_of_a_missing_file_fail(tmp_path):
         model.settle_edges(tmp_path / "step.txt", 0.075, 1.12)
 
 
+# wake_time, wake_error and level_at
+
+WAKE_START, WAKE_STOP = 2.1e-6, 4.1e-6
+
+
+def wake_waveform(tau, target=1.117, delay=0.0, settle=None, step=1e-9):
+    # out held at 0 until pd falls at WAKE_START, then an exponential toward settle
+    settle = target if settle is None else settle
+    time = np.arange(0, WAKE_STOP + step / 2, step)
+    late = np.clip(time - WAKE_START - delay, 0, None)
+    value = np.where(time < WAKE_START + delay, 0.0, settle * (1 - np.exp(-late / tau)))
+    return time, value
+
+
+@pytest.mark.parametrize("tau", [30e-9, 60e-9])
+def test_wake_of_an_exponential(tau):
+    time, value = wake_waveform(tau)
+    wanted = tau * np.log(1.117 / model.BAND)
+    assert model.wake_time(time, value, WAKE_START, WAKE_STOP, 1.117) == near(wanted, 1e-3)
+
+
+def test_wake_counts_from_pd_falling():
+    time, value = wake_waveform(30e-9, delay=100e-9)
+    wanted = 100e-9 + 30e-9 * np.log(1.117 / model.BAND)
+    assert model.wake_time(time, value, WAKE_START, WAKE_STOP, 1.117) == near(wanted, 1e-3)
+
+
+def test_wake_of_a_flat_output_is_the_window():
+    time = np.arange(0, WAKE_STOP + 0.5e-9, 1e-9)
+    assert model.wake_time(time, np.zeros_like(time), WAKE_START, WAKE_STOP, 1.117) \
+        == WAKE_STOP - WAKE_START
+
+
+def test_wake_of_an_output_never_held_off_fails():
+    time = np.arange(0, WAKE_STOP + 0.5e-9, 1e-9)
+    with pytest.raises(ValueError, match="did not hold"):
+        model.wake_time(time, np.full_like(time, 1.117), WAKE_START, WAKE_STOP, 1.117)
+
+
+def test_wake_is_judged_against_the_target_not_the_final_value():
+    # settled 10 mV off its target, which the output then never reaches
+    time, value = wake_waveform(30e-9, settle=1.127)
+    assert model.wake_time(time, value, WAKE_START, WAKE_STOP, 1.117) == WAKE_STOP - WAKE_START
+
+
+@pytest.mark.parametrize("heights", [(0.1, -0.05), (-0.05, 0.1)])
+def test_wake_takes_the_last_entry_into_the_band(heights):
+    time, value = wake_waveform(20e-9)
+    centres = (WAKE_START + 0.4e-6, WAKE_START + 0.7e-6)
+    for height, centre in zip(heights, centres):
+        value += height * np.clip(1 - np.abs(time - centre) / 50e-9, 0, None)
+    wanted = centres[1] + 50e-9 * (1 - model.BAND / abs(heights[1])) - WAKE_START
+    assert model.wake_time(time, value, WAKE_START, WAKE_STOP, 1.117) == near(wanted, 1e-3)
+
+
+def test_wake_ignores_what_comes_before_pd_falls():
+    time, value = wake_waveform(30e-9)
+    value[time < WAKE_START - 0.5e-6] = 1.117
+    wanted = 30e-9 * np.log(1.117 / model.BAND)
+    assert model.wake_time(time, value, WAKE_START, WAKE_STOP, 1.117) == near(wanted, 1e-3)
+
+
+def test_wake_rejects_a_nan_value():
+    time, value = wake_waveform(30e-9)
+    value[3000] = np.nan
+    with pytest.raises(ValueError):
+        model.wake_time(time, value, WAKE_START, WAKE_STOP, 1.117)
+
+
+def test_wake_rejects_a_waveform_that_stops_early():
+    time, value = wake_waveform(30e-9)
+    keep = time < WAKE_START + 0.5e-6
+    with pytest.raises(ValueError, match="cover"):
+        model.wake_time(time[keep], value[keep], WAKE_START, WAKE_STOP, 1.117)
+
+
+def test_wake_rejects_columns_of_unequal_length():
+    time, value = wake_waveform(30e-9)
+    with pytest.raises(ValueError):
+        model.wake_time(time, value[:-1], WAKE_START, WAKE_STOP, 1.117)
+
+
+@pytest.mark.parametrize("found, wanted", [((0.33e-6, 0.30e-6), 10.0), ((0.30e-6, 0.33e-6), 100 * 0.03 / 0.33)])
+def test_wake_error_is_a_part_of_the_transistors_time(found, wanted):
+    assert model.wake_error(*found, 2e-6) == near(wanted, 1e-9)
+
+
+def test_wake_error_of_a_model_that_never_wakes():
+    assert model.wake_error(2e-6, 0.4e-6, 2e-6) == near(400.0, 1e-9)
+
+
+def test_wake_error_of_two_outputs_that_never_wake_fails():
+    with pytest.raises(ValueError, match="neither"):
+        model.wake_error(2e-6, 2e-6, 2e-6)
+
+
+@pytest.mark.parametrize("found", [(0.3e-6, 0.0), (0.3e-6, -0.3e-6), (np.nan, 0.3e-6), (0.3e-6, np.nan)])
+def test_wake_error_rejects_a_time_it_cannot_compare(found):
+    with pytest.raises(ValueError):
+        model.wake_error(*found, 2e-6)
+
+
+def test_level_at_interpolates():
+    time = np.array([0.0, 1e-6, 2e-6])
+    assert model.level_at(time, np.array([0.0, 2e-3, -4e-3]), 1.5e-6) == near(-1e-3, 1e-9)
+    assert model.level_at(time, np.array([0.0, 2e-3, -4e-3]), 0.5e-6) == near(1e-3, 1e-9)
+
+
+@pytest.mark.parametrize("at", [-1e-9, 2.001e-6])
+def test_level_at_rejects_a_time_outside_the_waveform(at):
+    with pytest.raises(ValueError, match="cover"):
+        model.level_at(np.array([0.0, 1e-6, 2e-6]), np.zeros(3), at)
+
+
+@pytest.mark.parametrize("time, value", [([0.0, 1e-6, 2e-6], [0.0, np.nan, 0.0]),
+                                         ([0.0, 1e-6, 2e-6], [0.0, 0.0]),
+                                         ([0.0, 2e-6, 1e-6], [0.0, 0.0, 0.0]),
+                                         ([1e-6], [0.0])])
+def test_level_at_rejects_a_garbled_waveform(time, value):
+    with pytest.raises(ValueError):
+        model.level_at(np.array(time), np.array(value), 1e-6)
+
+
+# fit_bias_state and clamp_resistance
+
+CORE_START = 20e-9
+
+
+def supply_current(delay, tau, reference=75e-6, stop=0.5e-6, step=0.5e-9):
+    time = np.arange(0, stop + step / 2, step)
+    late = np.clip(time - CORE_START - delay, 0, None)
+    return time, reference * (1 - np.exp(-late / tau))
+
+
+@pytest.mark.parametrize("delay, tau", [(4e-9, 25e-9), (25e-9, 4e-9), (0.0, 40e-9)])
+def test_bias_state_of_a_delayed_exponential(delay, tau):
+    found = model.fit_bias_state(*supply_current(delay, tau), CORE_START, 75e-6)
+    assert found["tbias"] == near(tau, 1e-2)
+    assert found["tdelay"] == pytest.approx(delay, abs=0.02 * tau)
+
+
+def test_bias_state_is_judged_against_the_operating_point():
+    # the same current against twice the reference never reaches nine tenths of it
+    with pytest.raises(ValueError, match="does not rise"):
+        model.fit_bias_state(*supply_current(4e-9, 25e-9), CORE_START, 150e-6)
+    shorter = model.fit_bias_state(*supply_current(4e-9, 25e-9), CORE_START, 60e-6)
+    assert shorter["tbias"] < 0.7 * 25e-9
+
+
+@pytest.mark.parametrize("height", [0.7, 0.95])
+def test_bias_state_takes_the_last_rise_after_a_spike(height):
+    # the gates' charge on vbp gives a spike of supply current just after pd falls
+    time, current = supply_current(10e-9, 25e-9)
+    current += height * 75e-6 * np.clip(1 - np.abs(time - CORE_START - 2e-9) / 1.5e-9, 0, None)
+    found = model.fit_bias_state(time, current, CORE_START, 75e-6)
+    assert found["tbias"] == near(25e-9, 2e-2)
+    assert found["tdelay"] == pytest.approx(10e-9, abs=0.5e-9)
+
+
+def test_bias_state_of_a_rise_quicker_than_an_exponential_has_no_delay():
+    time = np.arange(0, 0.5e-6 + 0.25e-9, 0.5e-9)
+    late = np.clip(time - CORE_START, 0, None)
+    current = 75e-6 * np.minimum(1.0, 0.6 + late / 100e-9)
+    current[time <= CORE_START] = 0.0
+    found = model.fit_bias_state(time, current, CORE_START, 75e-6)
+    assert found["tdelay"] == 0.0
+    assert found["tbias"] == near((30e-9 - 0.5 / 0.605 * 0.5e-9) / np.log(5), 1e-3)
+
+
+def test_bias_state_of_a_current_of_the_wrong_sign_fails():
+    time, current = supply_current(4e-9, 25e-9)
+    with pytest.raises(ValueError):
+        model.fit_bias_state(time, -current, CORE_START, 75e-6)
+    with pytest.raises(ValueError, match="no supply current"):
+        model.fit_bias_state(time, -current, CORE_START, -75e-6)
+
+
+def test_bias_state_of_a_flat_current_fails():
+    time, current = supply_current(4e-9, 25e-9)
+    with pytest.raises(ValueError):
+        model.fit_bias_state(time, np.zeros_like(current), CORE_START, 75e-6)
+    with pytest.raises(ValueError):
+        model.fit_bias_state(time, np.full_like(current, 75e-6), CORE_START, 75e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "late"])
+def test_bias_state_rejects_a_garbled_run(garble):
+    time, current = supply_current(4e-9, 25e-9)
+    if garble == "nan":
+        current[200] = np.nan
+    elif garble == "short":
+        current = current[:-1]
+    else:
+        time, current = time[time > 0.1e-6], current[time > 0.1e-6]
+    with pytest.raises(ValueError):
+        model.fit_bias_state(time, current, CORE_START, 75e-6)
+
+
+def test_clamp_resistance():
+    assert model.clamp_resistance(10e-3, 32.8e-6) == near(304.9, 1e-3)
+
+
+@pytest.mark.parametrize("found", [(10e-3, -32.8e-6), (10e-3, 0.0), (-10e-3, 32.8e-6), (10e-3, np.nan)])
+def test_clamp_resistance_rejects_a_current_it_cannot_use(found):
+    with pytest.raises(ValueError):
+        model.clamp_resistance(*found)
+
+
+# read_points and fit_gate_shape
+
+def test_read_points_from_a_log():
+    text = "v1_point = 0 3.7e-12\nnoise\n" + "".join(f"v1_point = {k * 0.1:g} {k + 1}e-12\n" for k in range(1, 5))
+    points = model.read_points(text, "v1_point")
+    assert points.shape == (5, 2)
+    assert points[0].tolist() == [0.0, 3.7e-12]
+    assert points[-1].tolist() == [0.4, 5e-12]
+
+
+@pytest.mark.parametrize("text", ["v1_point = 0 1e-12\n" * 4,
+                                  "v1_point = 0 1e-12\n" * 4 + "v1_point = 0.1 nan\n",
+                                  "v1_point = 0 1e-12\n" * 4 + "v1_point = 0.1 1e-1x2\n",
+                                  "v1_points = 0 1e-12\n" * 5])
+def test_read_points_rejects_a_garbled_log(text):
+    with pytest.raises(model.SimulationError):
+        model.read_points(text, "v1_point")
+
+
+GATE_SHAPE = dict(depth=0.3, knee=0.36, width=0.15)
+V1Q = 0.3876
+
+
+def gate_capacitance(levels, gate_drain=0.2e-12, at_v1q=4.9e-12, p=GATE_SHAPE):
+    shape = 1 + p["depth"] * np.tanh((levels - p["knee"]) / p["width"])
+    middle = 1 + p["depth"] * np.tanh((V1Q - p["knee"]) / p["width"])
+    return gate_drain + (at_v1q - gate_drain) * shape / middle
+
+
+@pytest.mark.parametrize("depth, knee", [(0.3, 0.36), (0.2, 0.25), (-0.2, 0.25)])
+def test_gate_shape_returns_its_parameters(depth, knee):
+    levels = np.arange(21) * 0.025
+    p = dict(GATE_SHAPE, depth=depth, knee=knee)
+    found = model.fit_gate_shape(levels, gate_capacitance(levels, p=p), V1Q, 0.2e-12)
+    assert found["c1_depth"] == near(depth, 0.03)
+    assert found["c1_knee"] == pytest.approx(knee, abs=0.011)
+    assert found["gate_misfit"] < 0.005
+
+
+def test_gate_shape_takes_off_the_gate_drain_part():
+    # the same total with a larger gate-drain part leaves a deeper shape
+    levels = np.arange(21) * 0.025
+    total = gate_capacitance(levels)
+    plain = model.fit_gate_shape(levels, total, V1Q, 0.2e-12)
+    deeper = model.fit_gate_shape(levels, total, V1Q, 1.5e-12)
+    assert deeper["c1_depth"] > plain["c1_depth"] + 0.05
+
+
+def test_gate_shape_ignores_levels_well_above_v1q():
+    levels = np.arange(21) * 0.025
+    capacitance = gate_capacitance(levels)
+    capacitance[levels > V1Q + 0.1] *= 3
+    assert model.fit_gate_shape(levels, capacitance, V1Q, 0.2e-12)["c1_depth"] == near(0.3, 0.03)
+
+
+def test_gate_shape_of_a_flat_capacitance_is_flat():
+    levels = np.arange(21) * 0.025
+    found = model.fit_gate_shape(levels, np.full_like(levels, 4.9e-12), V1Q, 0.2e-12)
+    assert abs(found["c1_depth"]) < 1e-6 or found["gate_misfit"] < 1e-9
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "order", "below", "v1q"])
+def test_gate_shape_rejects_garbled_data(garble):
+    levels = np.arange(21) * 0.025
+    capacitance = gate_capacitance(levels)
+    v1q = V1Q
+    if garble == "nan":
+        capacitance[3] = np.nan
+    elif garble == "short":
+        capacitance = capacitance[:-1]
+    elif garble == "order":
+        levels = levels[::-1]
+    elif garble == "below":
+        capacitance = capacitance - 4e-12
+    else:
+        v1q = 0.6
+    with pytest.raises(ValueError):
+        model.fit_gate_shape(levels, capacitance, v1q, 0.2e-12)
+
+
+def test_gate_shape_rejects_a_shape_it_cannot_hold():
+    levels = np.arange(21) * 0.025
+    capacitance = 4.9e-12 * (1 + 0.5 * np.sin(levels * 60))
+    with pytest.raises(ValueError, match="no shape"):
+        model.fit_gate_shape(levels, capacitance, V1Q, 0.2e-12)
+
+def test_off_capacitance_is_what_is_left_on_out():
+    assert model.off_capacitance(3.529e-12, 2.530e-12, 0.2085e-12) == near(0.7905e-12, 1e-6)
+
+
+@pytest.mark.parametrize("found", [(2.6e-12, 2.530e-12, 0.2085e-12), (-3.529e-12, 2.530e-12, 0.2085e-12),
+                                   (3.529e-12, np.nan, 0.2085e-12)])
+def test_off_capacitance_rejects_a_total_it_cannot_use(found):
+    with pytest.raises(ValueError):
+        model.off_capacitance(*found)
+
+
 # fit_network and network_load
 
 def test_network_fit_returns_its_elements():
@@ -958,6 +1263,56 @@ def test_mirror_copy_of_cells_without_a_mirror():
         model.mirror_copy(cells_text())
 
 
+def clamp_cells_text():
+    return (CASES / "model_cells_clamp.spice").read_text()
+
+
+CLAMP = "sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.58 as=0.725 ps=5.58 w=2.5 l=0.15"
+
+
+def test_clamp_copy_holds_the_clamp_on_out_alone():
+    lines = model.clamp_copy(clamp_cells_text()).splitlines()
+    assert lines == [".subckt clamp_copy drain gate vss",
+                     f"x4 drain gate vss vss {CLAMP}",
+                     f"x5 vss gate drain vss {CLAMP}",
+                     ".ends clamp_copy"]
+
+
+def test_clamp_copy_needs_a_clamp():
+    text = "\n".join(line for line in clamp_cells_text().splitlines()
+                     if not line.startswith(("X4 ", "X5 ", "+ ")))
+    with pytest.raises(model.SimulationError):
+        model.clamp_copy(text)
+
+
+def test_clamp_copy_needs_buffer_ota():
+    with pytest.raises(model.SimulationError):
+        model.clamp_copy(clamp_cells_text().replace("buffer_ota", "buffer_ota_old"))
+
+
+def test_clamp_copy_of_cells_without_power_down():
+    with pytest.raises(model.SimulationError):
+        model.clamp_copy(cells_text())
+
+
+def test_probe_copy_brings_out_v1_and_cz():
+    lines = model.probe_copy(clamp_cells_text()).splitlines()
+    assert lines[0] == ".subckt buffer_probe inp inn out vbp pd vdd vss v1 cz"
+    assert lines[-1] == ".ends buffer_probe"
+    body = clamp_cells_text().replace("\n+ ", " ").splitlines()[2:-1]
+    assert [line.split() for line in lines[1:-1]] == [line.split() for line in body]
+
+
+def test_probe_copy_needs_buffer_ota():
+    with pytest.raises(model.SimulationError):
+        model.probe_copy(clamp_cells_text().replace("buffer_ota", "buffer_ota_old"))
+
+
+def test_probe_copy_needs_the_cz_net():
+    with pytest.raises(model.SimulationError, match="cz"):
+        model.probe_copy(clamp_cells_text().replace(" cz ", " cz2 "))
+
+
 # thermal_voltage, inversion_coefficient and pair_saturation
 
 def test_thermal_voltage_at_room_temperature():
@@ -1338,7 +1693,7 @@ def test_bit_levels(code, bits):
 
 def card_names():
     text = (ROOT / "model" / "dac8.va").read_text()
-    return sorted(set(re.findall(r"parameter\s+real\s+(\w+)", text)) - {"vsatm", "vlogic"})
+    return sorted(set(re.findall(r"parameter\s+real\s+(\w+)", text)) - {"vsatm", "vlogic", "toff"})
 
 
 def card_params():
@@ -1384,7 +1739,7 @@ def model_defaults():
 
 def test_model_defaults_are_read():
     defaults = model_defaults()
-    assert sorted(defaults) == sorted(card_names() + ["vsatm", "vlogic"])
+    assert sorted(defaults) == sorted(card_names() + ["vsatm", "vlogic", "toff"])
     assert defaults["gm1"] == near(148.6e-6, 1e-9)
     assert defaults["rlad"] == near(71.95e3, 1e-9)
     assert defaults["vsg_slope"] == near(-158.8e-3, 1e-9)
@@ -1406,7 +1761,7 @@ FIRST_STAGE_DECK = """first stage of the dac8 model at code 128 in gain 2, close
 vvdd vdd 0 1.8
 vvref vref 0 dc 0.6 ac 1
 vrange range 0 1.8
-N1 out fb fb vref range 0 0 0 0 0 0 0 vdd vdd 0 dac8model
+N1 out fb fb vref range 0 0 0 0 0 0 0 vdd 0 vdd 0 dac8model
 cload out 0 2p
 {card}
 .control
@@ -1461,3 +1816,125 @@ def test_model_phase_margin_falls_with_the_miller_capacitance(spice_dir):
     assert all(45 < value < 90 for value in margins.values())
     smaller = model.phase_margin(spice_dir, header, model.model_card(dict(defaults, cc=defaults["cc"] / 4)))
     assert all(smaller[name] < margins[name] - 10 for name in margins)
+
+
+CLAMP_DECK = """dac8 model at code 239 in gain 2
+vvdd vdd 0 1.8
+vvref vref 0 0.6
+vrange range 0 1.8
+vpd pd 0 {pd}
+ipush 0 out 100u
+N1 out fb fb vref range vdd vdd vdd vdd 0 vdd vdd vdd pd vdd 0 dac8model
+{card}
+.control
+pre_osdi {osdi}
+op
+let out_level = v(out)
+echo "out_level = $&out_level"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("rclamp", [300.0, 600.0])
+def test_model_holds_out_on_its_clamp_in_power_down(spice_dir, rclamp):
+    defaults = dict(model_defaults(), rclamp=rclamp)
+    deck = spice_dir / "clamp.sp"
+    deck.write_text(CLAMP_DECK.format(pd=1.8, card=model.model_card(defaults), osdi=model.OSDI))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=spice_dir, capture_output=True, text=True,
+                          timeout=120)
+    if done.returncode != 0:
+        pytest.fail(done.stdout + done.stderr)
+    found = model.read_figures(done.stdout, ["out_level"])["out_level"]
+    network = defaults["rtop"] + defaults["rbot"]
+    assert found == near(100e-6 * rclamp * network / (rclamp + network), 0.01)
+
+
+def test_model_leaves_out_to_the_buffer_with_pd_low(spice_dir):
+    deck = spice_dir / "clamp.sp"
+    deck.write_text(CLAMP_DECK.format(pd=0, card=model.model_card(model_defaults()), osdi=model.OSDI))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=spice_dir, capture_output=True, text=True,
+                          timeout=120)
+    if done.returncode != 0:
+        pytest.fail(done.stdout + done.stderr)
+    assert model.read_figures(done.stdout, ["out_level"])["out_level"] == near(2 * 0.6 * 239 / 256, 0.01)
+
+
+CODE_ZERO_DECK = """dac8 model at code 0 in gain 1, operating point from newton's own start
+vvdd vdd 0 1.8
+vvref vref 0 0.6
+N1 out fb fb vref 0 0 0 0 0 0 0 0 0 0 vdd 0 dac8model
+cload out 0 2p
+{card}
+.control
+pre_osdi {osdi}
+op
+let out_level = v(out)
+echo "out_level = $&out_level"
+.endc
+.end
+"""
+
+
+def test_model_finds_code_zero_from_an_operating_point(spice_dir):
+    # the logic bench starts at code 0 in gain 1, where channel-length factors that could go
+    # negative gave newton a false solution with out far above vdd
+    deck = spice_dir / "code_zero.sp"
+    deck.write_text(CODE_ZERO_DECK.format(card=model.model_card(model_defaults()), osdi=model.OSDI))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=spice_dir, capture_output=True, text=True,
+                          timeout=120)
+    if done.returncode != 0:
+        pytest.fail(done.stdout + done.stderr)
+    assert abs(model.read_figures(done.stdout, ["out_level"])["out_level"]) < 10e-3
+
+def test_model_loop_holds_its_operating_points_with_a_cold_card(tmp_path):
+    # the model bench's card at ss_cold. channel-length factors that could go negative gave
+    # newton a false solution there for every loop, with out tens of volts above vdd
+    (tmp_path / ".spiceinit").write_text(model.SPICEINIT)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.62 vref=0.6\n.temp -40\n")
+    card = (CASES / "model_card_ss_cold.spice").read_text().strip()
+    margins = model.phase_margin(tmp_path, header, card)
+    assert all(55 < value < 90 for value in margins.values()), margins
+
+def model_wake(folder, **changes):
+    """The model's wake-up time at 239 in gain 2 against its own operating point with pd low,
+    that operating point, and its output at the end of power-down."""
+    card = model.model_card(dict(model_defaults(), **changes))
+    deck = folder / "level.sp"
+    deck.write_text(CLAMP_DECK.replace("ipush 0 out 100u\n", "").format(pd=0, card=card, osdi=model.OSDI))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    if done.returncode != 0:
+        pytest.fail(done.stdout + done.stderr)
+    target = model.read_figures(done.stdout, ["out_level"])["out_level"]
+    extra = (f".param release={model.RELEASE:.6g} window={model.WAKE_WINDOW:.6g} "
+             f"{model.bit_levels('code', model.WAKE_CODE)}")
+    model.run_deck(folder, "wake_model", [folder / "header.spice"],
+                   f"{card}\n{extra}\n.control\npre_osdi {model.OSDI}\n.endc")
+    data = model.load_columns(folder / "wake_model.txt", 2)
+    found = model.wake_time(data[:, 0], data[:, 1], model.RELEASE, model.RELEASE + model.WAKE_WINDOW, target)
+    return found, target, model.level_at(data[:, 0], data[:, 1], model.RELEASE)
+
+
+def test_model_wakes_from_power_down(spice_dir):
+    found, target, asleep = model_wake(spice_dir)
+    assert target == near(2 * 0.6 * 239 / 256, 0.01)
+    assert abs(asleep) < 1e-4
+    assert 0.1e-6 < found < 1e-6
+
+
+def test_model_wakes_later_with_a_slower_bias_state(spice_dir):
+    quick, _, _ = model_wake(spice_dir, tbias=20e-9)
+    slow, _, _ = model_wake(spice_dir, tbias=400e-9)
+    assert slow > quick + 0.1e-6
+
+
+def test_model_waits_out_the_bias_delay(spice_dir):
+    # a delay also moves the nodes that sit undriven until the currents rise, so the delays
+    # are compared from 200 ns on
+    quick, _, _ = model_wake(spice_dir, tdelay=0.0)
+    middle, _, _ = model_wake(spice_dir, tdelay=200e-9)
+    late, _, _ = model_wake(spice_dir, tdelay=400e-9)
+    assert middle > quick + 200e-9
+    assert late - middle == near(200e-9, 0.1)

@@ -14,7 +14,7 @@ actrl [clk rst_n load range code7 code6 code5 code4 code3 code2 code1 code0]
 abits [range_q q0 q1 q2 q3 q4 q5 q6 q7] [range_a b0 b1 b2 b3 b4 b5 b6 b7] bridge
 .model bridge dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n
 
-N1 out fb fb vref range_a b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
+N1 out fb fb vref range_a b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model
 .model dac8model dac8
 cload out 0 2p
 

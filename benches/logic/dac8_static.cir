@@ -18,8 +18,8 @@ vb7 b7 0 pulse(0 1.8 {127.5 * tcode} {edge} {edge} {128 * tcode - edge} {256 * t
 vrange0 range0 0 0
 vrange1 range1 0 1.8
 
-N0 out0 fb0 fb0 vref range0 b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
-N1 out1 fb1 fb1 vref range1 b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
+N0 out0 fb0 fb0 vref range0 b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model
+N1 out1 fb1 fb1 vref range1 b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model
 .model dac8model dac8
 .option rshunt=1e12
 

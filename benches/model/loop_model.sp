@@ -6,12 +6,12 @@ vrange1 range1 0 0
 vrange2 range2 0 {vdd}
 
 * one loop a code and gain, broken between fb and inn with the dc path kept
-n16_1 out16_1 fb16_1 inn16_1 vref range1 0 0 0 0 vdd 0 0 0 vdd 0 dac8model
-n128_1 out128_1 fb128_1 inn128_1 vref range1 0 0 0 0 0 0 0 vdd vdd 0 dac8model
-n239_1 out239_1 fb239_1 inn239_1 vref range1 vdd vdd vdd vdd 0 vdd vdd vdd vdd 0 dac8model
-n16_2 out16_2 fb16_2 inn16_2 vref range2 0 0 0 0 vdd 0 0 0 vdd 0 dac8model
-n128_2 out128_2 fb128_2 inn128_2 vref range2 0 0 0 0 0 0 0 vdd vdd 0 dac8model
-n239_2 out239_2 fb239_2 inn239_2 vref range2 vdd vdd vdd vdd 0 vdd vdd vdd vdd 0 dac8model
+n16_1 out16_1 fb16_1 inn16_1 vref range1 0 0 0 0 vdd 0 0 0 0 vdd 0 dac8model
+n128_1 out128_1 fb128_1 inn128_1 vref range1 0 0 0 0 0 0 0 vdd 0 vdd 0 dac8model
+n239_1 out239_1 fb239_1 inn239_1 vref range1 vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd 0 dac8model
+n16_2 out16_2 fb16_2 inn16_2 vref range2 0 0 0 0 vdd 0 0 0 0 vdd 0 dac8model
+n128_2 out128_2 fb128_2 inn128_2 vref range2 0 0 0 0 0 0 0 vdd 0 vdd 0 dac8model
+n239_2 out239_2 fb239_2 inn239_2 vref range2 vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd 0 dac8model
 cload16_1 out16_1 0 2p
 cload128_1 out128_1 0 2p
 cload239_1 out239_1 0 2p

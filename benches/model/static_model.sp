@@ -23,9 +23,9 @@ vbit7 b7 0 pulse(0 {vdd} {112.5 * tcode} {edge} {edge} {128 * tcode - edge} {256
 vrange1 range1 0 0
 vrange2 range2 0 {vdd}
 
-nmodel1 out1 fb1 fb1 vref range1 b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
+nmodel1 out1 fb1 fb1 vref range1 b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model
 cload1 out1 0 2p
-nmodel2 out2 fb2 fb2 vref range2 b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
+nmodel2 out2 fb2 fb2 vref range2 b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model
 cload2 out2 0 2p
 
 .options method=gear

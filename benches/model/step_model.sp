@@ -29,7 +29,7 @@ rb7 b7_src b7 1k
 vrange range_src 0 {(gain - 1) * vdd}
 rrange range_src range 1k
 
-nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 dac8model
+nmodel out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 0 vdd 0 dac8model
 cload out 0 2p
 
 .tran 2n {start + 2 * hold}
