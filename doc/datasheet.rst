@@ -496,12 +496,13 @@ Model
 ``model/dac8.va`` is the converter in Verilog-A for OpenVAF (``make`` compiles it to
 ``build/model/dac8.osdi``). In ngspice it is loaded with ``pre_osdi`` and placed as::
 
-    N1 out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 vdd vss dac8model
+    N1 out fb fb vref range b0 b1 b2 b3 b4 b5 b6 b7 pd vdd vss dac8model
     .model dac8model dac8
 
 fb and inn (the third pin) are apart so that a loop bench can break the buffer loop, and a
-converter joins them. The code bits and the range are analog levels judged against vdd / 2, so the
-register is not part of the model. The parameters default to the typical converter without its
+converter joins them. The code bits, the range and pd are analog levels judged against vdd / 2,
+so the register is not part of the model, and pd high takes the ladder's legs to 0 V as the
+register does. The parameters default to the typical converter without its
 offset. The ``model`` bench writes the parameters of each corner to ``parameters.spice`` in its
 run folder, and ``make model-sweep`` runs all 256 codes in both gains at every corner from them.
 The model is continuous in time.
@@ -556,6 +557,12 @@ Its figures from the same sign-off run:
      - 0.16
      - 0.12
      - 0.14
+   * - wake-up time against the transistors, pd falling at 239 in gain 2 (%)
+     - MW_TT
+     - MW_SS
+     - MW_FF
+     - MW_FFL
+     - MW_FS
    * - DNL of the model's transfer, both gains (LSB)
      - 0.020
      - 0.014
@@ -569,9 +576,13 @@ code 16, where the second stage leaves saturation, its small-signal parameters a
 from their fits at codes 128 and 16, and it has not been compared with the transistors there.
 Settling figures of steps whose undershoot sits near the 2.3 mV band are the least certain: the
 carry step's falling edge at ss_cold moves by 20 % or more for a 20 % change in any one of several
-capacitances. The model holds its tail and output-source currents at their operating point, so it
-does not show the bias core's start-up, and it has no noise. The linearity figures above come from
-the transistors.
+capacitances. In power-down the model holds out at 0 V through the clamp's resistance (about
+310 ohm at tt) and its bias currents at zero. After pd falls its currents follow a bias state with
+a delay and a time constant fitted to the bias core's own restart at the same corner, and v1's
+capacitance follows its level, so its wake-up time holds to the transistors' within the row's
+20 %. The early part of its wake-up differs: the transistors' out first rises by about 0.2 V,
+where the model's dips to about -0.14 V. The model does not show the start on a supply ramp,
+and it has no noise. The linearity figures above come from the transistors.
 
 Typical characteristics
 -----------------------
