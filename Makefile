@@ -79,7 +79,7 @@ doc/plots/%.png: build/layout/%.gds scripts/plot_layout.py
 # target goes on, so that failures are recorded too
 crossings: all
 	mkdir -p build/reports
-	-signoff sim benches/crossings.toml linearity offset loop startup branch dead_start settle -j $(JOBS) --samples 0 \
+	-signoff sim benches/crossings.toml linearity offset loop startup branch dead_start dead_start_ramp settle -j $(JOBS) --samples 0 \
 		--corner $(CROSSINGS) --out build/crossings > build/reports/crossings.log 2>&1
 	cat build/crossings/spec/table.md
 

@@ -1,8 +1,7 @@
 start of the bias core from a dead state at full supply, with buffer and ladder at code 128, gain 2
 
-* supply at full value for each release, and a 10 us ramp from zero for the ramp's own dead state
-.param supply_start = {vdd}
-vsupply vdd_source 0 dc {vdd} pwl(0 {supply_start} 10u {vdd})
+* supply already at full value, core supply through its own meter
+vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 vss vss 0 0
 vcore vdd vdd_core 0
@@ -49,23 +48,15 @@ cw_vbp vbp vss 20f $ wire load estimate
 cw_vref vref vss 60f $ wire load estimate
 
 * the targets come from the live solution. the transient starts from the core held dead by
-* its initial conditions, which hold only through the transient's own operating point. the
-* idealised dead state has vbn at 0 and the pull-up at vdd; the second release starts from the
-* nodes that the supply ramp leaves in the core just before it starts
+* its initial conditions, which hold only through the transient's own operating point
 .nodeset v(vbp)={vdd - 0.65}
-.param dead_vbp = {vdd}
-.param dead_vbn = 0
-.param dead_kick = {vdd}
-.param dead_s1 = {vdd}
-.param dead_s2 = {vdd}
-.param dead_s3 = {vdd}
-.ic v(vbp)={dead_vbp} v(xbias.vbn)={dead_vbn} v(xbias.kick)={dead_kick} v(xbias.s1)={dead_s1}
-+ v(xbias.s2)={dead_s2} v(xbias.s3)={dead_s3}
+.ic v(vbp)={vdd} v(xbias.vbn)=0
 
+* the pull-up's inner nodes carry currents far below the default 1 pa
 .options abstol=1e-15
 
 .control
-save out vcore#branch v(vdd_source) v(xbias.vbn) v(xbias.kick) v(xbias.s1) v(xbias.s2) v(xbias.s3)
+save out vcore#branch
 
 * targets from the live operating point
 op
@@ -75,47 +66,10 @@ let core_ua = core_target * 1e6
 set out_ref = "$&out_target"
 set core_ref = "$&core_target"
 set core_ua_ref = "$&core_ua"
-let supply = v(vdd_source)
-set full = "$&supply"
 echo "out_v = $&out_target"
 echo "core_ua = $&core_ua"
 
-foreach release 0 1
-
-* the ramp's own dead state, where the core current last reads under 1 % of its live value
-if $release > 0
-  alterparam supply_start = 0
-  alterparam dead_vbp = 0
-  alterparam dead_kick = 0
-  alterparam dead_s1 = 0
-  alterparam dead_s2 = 0
-  alterparam dead_s3 = 0
-  reset
-  tran 10n 12u 0 20n
-  let below = abs(i(vcore) / ($core_ref)) lt 0.01
-  let dead_time = vecmax(time * below)
-  meas tran ramp_vbn find v(xbias.vbn) at=dead_time
-  meas tran ramp_kick find v(xbias.kick) at=dead_time
-  meas tran ramp_s1 find v(xbias.s1) at=dead_time
-  meas tran ramp_s2 find v(xbias.s2) at=dead_time
-  meas tran ramp_s3 find v(xbias.s3) at=dead_time
-  meas tran ramp_supply find v(vdd_source) at=dead_time
-  let dead_us = dead_time * 1e6
-  echo "* dead state of the ramp"
-  echo "ramp_dead_us = $&dead_us"
-  alterparam supply_start = $full
-  alterparam dead_vbp = $full
-  alterparam dead_vbn = $&ramp_vbn
-  alterparam dead_kick = $&ramp_kick
-  alterparam dead_s1 = $&ramp_s1
-  alterparam dead_s2 = $&ramp_s2
-  alterparam dead_s3 = $&ramp_s3
-  reset
-  echo "* release from the ramp's dead state at full supply"
-else
-  echo "* release from the idealised dead state"
-end
-
+* release from the dead state
 tran 10n 20u 0 20n
 let run_end = time[length(time) - 1]
 let dead_na = abs(i(vcore)[0]) * 1e9
@@ -128,12 +82,9 @@ if core_live < 1
   echo "the core carries no current at the operating point"
   let live = 0
 end
-* the ramp's dead state already conducts a little, so only the idealised release is checked
-if $release < 1
-  if dead_na > 1000
-    echo "the core was not held dead at the release"
-    let live = 0
-  end
+if dead_na > 1000
+  echo "the core was not held dead at the release"
+  let live = 0
 end
 
 * each entry time is the first sample after the last one outside its band, so a band
@@ -170,7 +121,5 @@ if core_time >= run_end
   let start_us = run_end * 1e6
 end
 echo "dead_start_us = $&start_us"
-
-end
 .endc
 .end

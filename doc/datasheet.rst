@@ -222,7 +222,7 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - 20 mismatch samples at fs_hot_low, both gains, worst
      - 
      - 
-     - 0.589
+     - 0.506
      - LSB
      - extracted
    * - monotonic with DNL within 0.5 LSB
@@ -234,9 +234,9 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - extracted
    * - input-referred offset, sigma
      - 50 mismatch samples at each corner, untrimmed
-     - 1.39
-     - 1.40
-     - 1.42
+     - 1.49
+     - 1.51
+     - 1.54
      - mV
      - extracted
    * - settling to 2.3 mV
@@ -304,9 +304,9 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - extracted
    * - model settling against the transistors
      - the settling step above, worse edge
-     - 2.4
-     - 2.4
-     - 10.7
+     - 3.2
+     - 3.2
+     - 9.2
      - %
      - model and extracted
 
@@ -335,59 +335,59 @@ at the code and range that out must reach, with a band of 2.3 mV.
      - Source
    * - supply current in power-down
      - pd high, clk stopped, reference current apart
-     - STANDBY_MIN
-     - STANDBY_TYP
-     - STANDBY_MAX
+     - 0.0258
+     - 0.0306
+     - 0.548
      - uA
      - extracted
    * - reference current in power-down
      - the nine switches' leakage
-     - REF_MIN
-     - REF_TYP
-     - REF_MAX
+     - 0.0218
+     - 0.456
+     - 45.1
      - nA
      - extracted
    * - clock current in power-down
      - per MHz of clk, load low
-     - CLOCK_MIN
-     - CLOCK_TYP
-     - CLOCK_MAX
+     - 0.0591
+     - 0.0797
+     - 0.112
      - uA/MHz
      - extracted
    * - power-down entry
      - pd rising to out below 2.3 mV
-     - ENTRY_MIN
-     - ENTRY_TYP
-     - ENTRY_MAX
+     - 0.0277
+     - 0.0315
+     - 0.0422
      - us
      - extracted
    * - wake-up
      - pd falling to out within 2.3 mV, worst of: after a supply ramp with pd high, after a
        20 ns pd pulse, after 3 us of power-down
-     - WAKE_MIN
-     - WAKE_TYP
-     - WAKE_MAX
+     - 0.421
+     - 0.596
+     - 0.866
      - us
      - extracted
    * - wake-up overshoot
      - beyond the operating point, of the step, worst of the three
      -
-     - WAKEOV_TYP
-     - WAKEOV_MAX
+     - 0.7
+     - 3.5
      - %
      - extracted
    * - range change
      - gain 1 to 2 and 2 to 1, worse edge
-     - RANGE_MIN
-     - RANGE_TYP
-     - RANGE_MAX
+     - 0.24
+     - 0.298
+     - 0.315
      - us
      - extracted
    * - range change overshoot
      - worse edge
      -
-     - RANGEOV_TYP
-     - RANGEOV_MAX
+     - 3.2
+     - 5.9
      - %
      - extracted
 
@@ -411,43 +411,43 @@ above the loop's bandwidth.
      - Source
    * - PSRR
      - 1 kHz, gain 1
-     - PSRR1K1_MIN
-     - PSRR1K1_TYP
+     - 75.1
+     - 78.9
      -
      - dB
      - extracted
    * - PSRR
      - 1 kHz, gain 2
-     - PSRR1K2_MIN
-     - PSRR1K2_TYP
+     - 57.5
+     - 64.0
      -
      - dB
      - extracted
    * - PSRR
      - 100 kHz, gain 1
-     - PSRR100K1_MIN
-     - PSRR100K1_TYP
+     - 37.5
+     - 39.2
      -
      - dB
      - extracted
    * - PSRR
      - 100 kHz, gain 2
-     - PSRR100K2_MIN
-     - PSRR100K2_TYP
+     - 36.8
+     - 38.7
      -
      - dB
      - extracted
    * - PSRR
      - 1 MHz, gain 1
-     - PSRR1M1_MIN
-     - PSRR1M1_TYP
+     - 17.7
+     - 19.3
      -
      - dB
      - extracted
    * - PSRR
      - 1 MHz, gain 2
-     - PSRR1M2_MIN
-     - PSRR1M2_TYP
+     - 17.4
+     - 18.9
      -
      - dB
      - extracted
@@ -464,10 +464,10 @@ Register timing and area
      - Value
    * - setup slack, worst
      - 50 MHz, 5 ns port budgets, slow and fast Liberty, 5 % derate, routed
-     - 12.75 ns
+     - 8.17 ns
    * - hold slack, worst
      - the same
-     - 0.242 ns
+     - 0.241 ns
    * - routing and antenna violations
      - routed register
      - 0
@@ -522,29 +522,29 @@ Its figures from the same sign-off run:
      - ff_hot_low
      - fs_hot_low
    * - settling against the transistors, 16 to 239 and back, gain 2 (%)
-     - 2.4
-     - 10.7
+     - 3.2
+     - 7.4
      - 6.4
-     - 7.7
-     - 9.3
+     - 7.6
+     - 9.2
    * - the same step in gain 1 (%)
-     - 1.7
-     - 7.7
-     - 4.0
-     - 3.6
-     - 6.4
+     - 2.0
+     - 9.9
+     - 3.9
+     - 3.5
+     - 6.3
    * - 120 to 136 and back across the major carry, gain 2 (%)
      - 9.4
-     - 14.3
+     - 14.0
      - 6.9
      - 9.0
      - 7.6
    * - phase margin of the model's loop, worst of codes 16, 128, 239 in both gains (deg)
-     - 70.0
-     - 72.5
-     - 66.4
-     - 65.7
-     - 64.6
+     - 69.8
+     - 72.2
+     - 66.2
+     - 65.5
+     - 64.4
    * - the same on transistors, extracted (deg)
      - 69.4
      - 71.9
@@ -558,20 +558,20 @@ Its figures from the same sign-off run:
      - 0.12
      - 0.14
    * - wake-up time against the transistors, pd falling at 239 in gain 2 (%)
-     - MW_TT
-     - MW_SS
-     - MW_FF
-     - MW_FFL
-     - MW_FS
+     - 5.4
+     - 0.5
+     - 11.6
+     - 7.6
+     - 8.7
    * - DNL of the model's transfer, both gains (LSB)
      - 0.020
      - 0.014
      - 0.025
      - 0.029
-     - 0.078
+     - 0.079
 
 Within codes 16 to 239 the model holds the static output to 0.16 LSB of the transistors' and their
-phase margin to 0.6 degrees, and its settling time to 15 % on full-scale and 16-code steps. Below
+phase margin to 0.4 degrees, and its settling time to 15 % on full-scale and 16-code steps. Below
 code 16, where the second stage leaves saturation, its small-signal parameters are extrapolated
 from their fits at codes 128 and 16, and it has not been compared with the transistors there.
 Settling figures of steps whose undershoot sits near the 2.3 mV band are the least certain: the
