@@ -10,7 +10,7 @@ zero-nulling resistor is a triode NMOS whose gate is set by a replica branch on 
 bias, so that the nulling zero follows process and supply. Every analog block is drawn and is
 characterised from its extracted layout.
 
-Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 4164e31 on 2026-12-26
+Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 91af66f on 2026-12-26
 (``signoff run signoff/dac8.toml``, its ``spec/values.csv`` and run folders), unless a table says
 otherwise. Each figure is marked with its source:
 
@@ -276,9 +276,17 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - extracted
    * - start-up from a dead core
      - supply at its full value, core released from vbp at vdd and vbn at 0 V, code 128
-     - 0.286
-     - 0.342
-     - 0.446
+     - 0.285
+     - 0.331
+     - 0.444
+     - us
+     - extracted
+   * - start-up from the ramp's dead state
+     - supply at its full value, core released from the nodes that a 10 us ramp leaves in it
+       where its current is under 1 % of its live value, code 128
+     - 0.610
+     - 0.641
+     - 0.923
      - us
      - extracted
    * - supply current
@@ -587,8 +595,8 @@ and it has no noise. The linearity figures above come from the transistors.
 Typical characteristics
 -----------------------
 
-The curves come from ``make datasheet``, which reads the sign-off run of commit 4164e31 (copied
-into ``build/ci/4164e31``) and runs the model sweep from its parameters.
+The curves come from ``make datasheet``, which reads the sign-off run of commit 91af66f (copied
+into ``build/ci/91af66f``) and runs the model sweep from its parameters.
 
 .. figure:: plots/transfer_curve.png
 

@@ -1211,6 +1211,23 @@ layout scripts draw their wires through the shared primitives (an XOR of the fiv
 against the previous commit's found no difference), in 2792 s (1887 s and 838 s). The time of a
 run on this machine varies by up to two fifths between runs of the same work.
 
+With power-down and range change as modes, ``.ci/run`` on a clean clone of commit 91af66f with an
+empty HOME on 2026-12-26 gave SIGNOFF PASS on all six configurations, and ``make test`` took
+2440 s on 8 cores: 1658 s for the spec check on ``signoff/dac8.toml`` and 710 s for
+its seven planted faults. The new benches add five runs each of ``standby``, ``wake_up`` (a 24 us
+transient of the whole circuit), ``range_change``, ``dead_start_ramp`` and two of ``psrr`` a
+corner, and the new fault reruns ``standby`` at five corners after a rebuild of the layout. A
+first CI run on commit 9cdb413 passed every row of the spec check (1696 s) but counted
+``no_startup_branch_dead_start`` as not caught (see the dead start below).
+
+In that run ``offset_sigma`` reads 1.49 to 1.54 mV over the five corners, against 1.39 to 1.42 mV
+in the run of 4164e31. On the schematic at tt the offset bench gives 1.592 mV both with and
+without the buffer's power-down devices (scratch copies of the project, ``signoff sim`` with
+``--schematic``), so those devices add no offset. On the extracted core at tt, seeds 3 and 5 give
+1.510 and 1.471 mV. The redrawn buffer's extraction holds the pair and mirror exactly as before
+and six more devices, numbered in among them; whether that gives the samples other draws was not
+checked. The row's limit is 2 mV.
+
 Behavioural model
 -----------------
 
@@ -1434,7 +1451,7 @@ otherwise run from the pulled-up vbp into the pulled-down vbn. With it left out 
 In the buffer, vbp at vdd turns off the tail, M7 and M8. v1 and vz are pulled to vss, and out is
 clamped to vss by one 2.5/0.15 nfet_01v8 finger. cz is held by three such fingers, whose sources
 go to vdd, so cz sits a threshold below vdd (0.31 to 0.41 V above vss at its lowest during entry,
-``standby`` bench) rather than being carried below vss when out falls.
+``standby`` bench in the CI run of 91af66f) rather than being carried below vss when out falls.
 
 Every node has a path in power-down: lad, the legs and term at vss through the switches; vbp, s1
 to s3 and kick at vdd; vbn, rtop, pdb and st near vss (st through xst3, whose gate is
@@ -1446,7 +1463,8 @@ are at 0 V, so it cannot rise above a PMOS threshold.
 Why cz is held high
    With cz held at vss as first planned, the wake-up overshot by up to 18.6 % of its step on the
    extracted core (fs_hot_low, after a 20 ns pd pulse; 12.2 % there after the supply ramp, 11.7 %
-   at tt). Cause: v1 sits at 0 V in power-down and must come back to its operating level of about
+   at tt; ``signoff sim`` of the wake-up bench at the five corners on the cells of commit
+   42e1890). Cause: v1 sits at 0 V in power-down and must come back to its operating level of about
    0.375 V across M6's gate, about 10 pF, while M7 already drives out. With cz at vss, Cc brings no
    charge to v1 at wake-up and the first stage charges it alone, so out runs on past its target.
    A full-scale code step, which starts with v1 near its operating point, overshoots by 0.7 % at
@@ -1490,27 +1508,27 @@ Why cz is held high
 
    At wake-up Mz turns on and Cc, charged to about vdd less a threshold, shares its charge with
    M6's gate, which lifts v1 most of the way to its operating level. On the extracted core the
-   wake-up overshoot is then at most 3.5 % over the five corners (``signoff sim`` of
-   ``wake_up``), and the wake-up takes 0.34 to 0.87 us. In power-down the held cz leaks through
+   wake-up overshoot is then at most 3.5 % over the five corners, and the wake-up takes 0.35 to
+   0.87 us (CI run of 91af66f). In power-down the held cz leaks through
    Mz, whose gate is low, into v1, which adds about 25 nA at tt to the standby current.
 
 Standby current
    The standby row sees the whole macro: the register's flops and gates, the switch drivers, the
    buffer's off current with vbp at vdd and the bias core's. At fs_hot_low, where fast PMOS leak
-   most and the pull-downs are slow, it is 0.55 uA, and at tt 0.03 uA. The reference current in
+   most and the pull-downs are slow, it is 0.55 uA, and at tt 0.03 uA (CI run of 91af66f). The reference current in
    power-down is the nine vref switches' leakage, 0.02 nA at ss_cold to 45 nA at ff_hot. A 10 MHz
    clock with load low adds 0.06 to 0.11 uA per MHz over the five corners, less than the
    0.2 uA per MHz that the plan took from the kit's Liberty.
 
 Power-up with pd high
    With pd high through a supply ramp from 0 V, out follows the supply while vdd is below about
-   0.55 V, up to 0.47 V at fs_hot_low (90 mV at ss_cold), because there neither the clamp's gate
+   0.55 V, up to 0.47 V at fs_hot_low (91 mV at ss_cold, CI run of 91af66f), because there neither the clamp's gate
    nor the bias core's pull-ups have drive. Above it out is held at 0 V, and the wake-up after
    the ramp is met at every corner. No row bounds this, and the datasheet states it.
 
 Range change and gain-1 steps
    A range change at code 239 settles within 0.32 us and overshoots by at most 5.9 % of its
-   step, at fs_hot_low (``range_change`` bench). Large steps overshoot most at fs_hot_low,
+   step, at fs_hot_low (CI run of 91af66f). Large steps overshoot most at fs_hot_low,
    where the output's PMOS source is fast and M6 slow: at the end of a slew, v1 must move back
    to its operating level across M6's gate while M7 drives out, as at wake-up. A gain-1 step
    from code 6 to 239 on the extracted core at fs_hot_low (scratch copy of the range bench, as
@@ -1523,15 +1541,20 @@ Range change and gain-1 steps
 
 Dead start from the ramp's own dead state
    abstol is 1 fA in the start-up decks, because the pull-up's inner nodes carry currents below
-   the default 1 pA. The dead_start bench releases the core twice at full supply: from the
-   idealised dead state (vbp at vdd, vbn at 0 V, kick at vdd) and from the nodes that a 10 us
-   supply ramp leaves in the core where its current last reads under 1 % of its live value. At
-   tt and ss_cold that point comes near 1.35 V of supply, with vbn at 0.17 to 0.30 V and kick at
-   0.81 to 0.95 V. At the three hot corners leakage passes 1 % already near 0.4 to 0.6 V of
-   supply, where kick is still near 0 V and vbn at 0.27 to 0.32 V. The release from that state
-   takes 0.61 to 0.92 us against 0.29 to 0.44 us from the idealised one (``signoff sim`` of
-   ``dead_start`` at the five corners on the extracted core, commit ef70af3). In the
-   crossings' configuration, fs at -40 C and 1.98 V with resistors high gives 0.54 us.
+   the default 1 pA. ``dead_start`` releases the core at full supply from the idealised dead state
+   (vbp at vdd, vbn at 0 V, kick left to its pull-up), and ``dead_start_ramp`` from the nodes that
+   a 10 us supply ramp leaves in the core where its current last reads under 1 % of its live
+   value. At tt and ss_cold that point comes near 1.35 V of supply, with vbn at 0.17 to 0.30 V and
+   kick at 0.81 to 0.95 V. At the three hot corners leakage passes 1 % already near 0.4 to 0.6 V
+   of supply, where kick is still near 0 V and vbn at 0.27 to 0.32 V. The release from that state
+   takes 0.61 to 0.92 us against 0.29 to 0.44 us from the idealised one (CI run of 91af66f; the
+   node voltages from its run logs). In the crossings' configuration, fs at -40 C and 1.98 V with
+   resistors high gives 0.54 us. The two releases were first one deck, whose initial conditions
+   name kick and the pull-up's inner nodes. With the start-up branch removed (the planted fault
+   ``no_startup_branch_dead_start``) those nodes do not exist, the deck stopped on an ``.ic``
+   error, and the fault was not counted as caught (CI run of 9cdb413). The ramp's release is
+   therefore a bench and row of its own, and ``dead_start`` keeps the initial conditions on vbp
+   and vbn alone.
 
 Failures and fixes
 ------------------

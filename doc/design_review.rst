@@ -334,7 +334,8 @@ with its own decks re-run under mismatch, at other seeds and cold at the high su
      - minor
      - abstol of 1 fA in the start-up decks, and a second release from the nodes that the
        supply ramp leaves in the core where its current last reads under 1 % of its live value.
-     - ``startup``, ``dead_start``, ``branch`` and ``core_startup`` benches
+     - ``dead_start_ramp`` row; abstol in the ``startup``, ``dead_start``, ``dead_start_ramp``,
+       ``branch`` and ``core_startup`` decks
    * - SR17
      - startup_kick runs ff with resistors low twice (ff_hot and ff_hot_low) and never fs with
        resistors high, which gives the highest kick (11.06 against 8.53 mV).

@@ -39,39 +39,50 @@ drawn from the kit's device generators and signed off on its extracted layout.
 ## Results
 
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
-run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 4164e31 on
+run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 91af66f on
 2026-12-26 with an empty HOME (verdict SIGNOFF PASS on all six configurations, `make test` took
-2406 s on 8 cores, over the 25 minutes that CI is held to; the same CI of commit 680673b, 1231 s
-when it was recorded, took 2446 s on this machine that day). The same run on commit 6903e64,
-which changes the documents, the datasheet plots and their captions, gave the same
-`spec/values.csv` and SIGNOFF PASS on all six configurations in 1985 s, and so did the run on
-commit 22e357c, which draws the cells' wires through shared primitives with the same geometry, in
-2792 s. "Extracted core" means that the five analog blocks were simulated from their
-drawn and extracted layout, with the register from its kit cells as Yosys typed them out. "Model"
-means the Verilog-A model `model/dac8.va` with parameters taken from block runs at the same corner,
-and "model against extracted core" a comparison of the two at that corner on an event that no fit
-uses (the specification's step is one). The datasheet, `doc/datasheet.rst`, gives minimum, typical
-and maximum. Rows marked "own" are the project's, beside the specification's.
+2440 s on 8 cores, over the 25 minutes that CI is held to; this machine runs the same work
+about twice as slowly as the one on which 1231 s was recorded for commit 680673b, and the design
+notes give the split). "Extracted core" means that the five analog blocks were simulated from
+their drawn and extracted layout, with the register from its kit cells as Yosys typed them out.
+"Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs at the
+same corner, and "model against extracted core" a comparison of the two at that corner on an event
+that no fit uses (the specification's step is one). The datasheet, `doc/datasheet.rst`, gives
+minimum, typical and maximum. Rows marked "own" are the project's, beside the specification's.
+Every settling, wake-up and start time is judged against an operating point, so that an event that
+never happens fails.
 
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
 | dnl | at most 0.5 LSB | 0.110 LSB | fs_hot_low, gain 2 | extracted core | met |
 | inl | at most 1 LSB | 0.411 LSB | fs_hot_low, gain 1 | extracted core | met |
-| inl_mismatch (own, 20 mismatch samples, both gains) | at most 1 LSB | 0.589 LSB | fs_hot_low, gain 1 | extracted core | met |
+| inl_mismatch (own, 20 mismatch samples, both gains) | at most 1 LSB | 0.506 LSB | fs_hot_low, gain 1 | extracted core | met |
 | dnl_yield (100 mismatch samples, gain 1) | at least 0.95 | 1.00 | ss_cold | extracted core | met |
-| offset_sigma (50 mismatch samples) | at most 2 mV | 1.424 mV | fs_hot_low | extracted core | met |
+| offset_sigma (50 mismatch samples) | at most 2 mV | 1.535 mV | fs_hot_low | extracted core | met |
 | settling, 16 to 239 and back, gain 2, 2 pF | at most 1 us | 0.454 us | ss_cold | extracted core | met |
 | settling_stretch | at most 0.5 us | 0.454 us | ss_cold | extracted core | met |
 | phase_margin, codes 16, 128, 239 | at least 55 deg | 64.1 deg | fs_hot_low, gain 1 | extracted core | met |
 | startup | at most 10 us | 1.85 us | ff_hot | extracted core | met |
-| dead_start (own, core released from a dead state at full supply) | at most 10 us | 0.446 us | ss_cold | extracted core | met |
+| dead_start (own, core released from the idealised dead state at full supply) | at most 10 us | 0.444 us | ss_cold | extracted core | met |
+| dead_start_ramp (own, released from the dead state that a 10 us supply ramp leaves) | at most 10 us | 0.923 us | ss_cold | extracted core | met |
 | startup_kick (own, -40 C, 1.98 V, core running) | at most 20 mV | 9.67 mV | ss_cold process | extracted core | met |
 | supply_current | at most 160 uA | 95.7 uA | tt | extracted core | met |
-| model_settling (16 to 239 and back, gain 2) | at most 15 % | 10.68 % | ss_cold | model against extracted core | met |
-| model_settling_gain1 (own, the same step in gain 1) | at most 15 % | 7.72 % | ss_cold | model against extracted core | met |
-| model_settling_carry (own, 120 to 136 and back, gain 2) | at most 15 % | 14.27 % | ss_cold | model against extracted core | met |
-| model_phase_margin (own, the model's loop, codes 16, 128, 239) | at least 55 deg | 64.6 deg | fs_hot_low | model | met |
-| model_dnl (own, the model's static transfer, both gains) | at most 0.5 LSB | 0.078 LSB | fs_hot_low | model | met |
+| standby_current (own, pd high, clk stopped, code 239 in gain 2) | at most 2 uA | 0.548 uA | fs_hot_low | extracted core | met |
+| standby_current_tt (own) | at most 0.1 uA | 0.031 uA | tt | extracted core | met |
+| power_down_entry (own, pd rising to out below 2.3 mV) | at most 1 us | 0.042 us | fs_hot_low | extracted core | met |
+| wake_up (own, pd falling to out within 2.3 mV, after a supply ramp, a 20 ns pulse and 3 us of power-down) | at most 2 us | 0.866 us | ss_cold | extracted core | met |
+| wake_overshoot (own) | at most 10 % | 3.47 % | fs_hot_low | extracted core | met |
+| range_change (own, code 239, gain 1 to 2 and back) | at most 1 us | 0.315 us | ss_cold | extracted core | met |
+| range_overshoot (own) | at most 10 % | 5.88 % | fs_hot_low | extracted core | met |
+| psrr_1khz (own, stretch, code 239, both gains) | at least 50 dB | 57.5 dB | fs_hot_low, gain 2 | extracted core | met |
+| psrr_100khz (own, stretch) | at least 30 dB | 36.8 dB | ss_cold, gain 2 | extracted core | met |
+| psrr_1mhz (own, stretch) | at least 15 dB | 17.4 dB | ss_cold, gain 2 | extracted core | met |
+| model_settling (16 to 239 and back, gain 2) | at most 15 % | 9.21 % | fs_hot_low | model against extracted core | met |
+| model_settling_gain1 (own, the same step in gain 1) | at most 15 % | 9.94 % | ss_cold | model against extracted core | met |
+| model_settling_carry (own, 120 to 136 and back, gain 2) | at most 15 % | 14.02 % | ss_cold | model against extracted core | met |
+| model_wake_up (own, wake-up time at 239 in gain 2) | at most 20 % | 11.65 % | ff_hot | model against extracted core | met |
+| model_phase_margin (own, the model's loop, codes 16, 128, 239) | at least 55 deg | 64.4 deg | fs_hot_low | model | met |
+| model_dnl (own, the model's static transfer, both gains) | at most 0.5 LSB | 0.079 LSB | fs_hot_low | model | met |
 | model_static (own, stretch: static output against the transistors', both gains) | at most 0.5 LSB | 0.158 LSB | ff_hot | model against extracted core | met |
 | function_typical (whole circuit) | at most 1 LSB | 0.064 LSB | tt | extracted core | met |
 | function (whole circuit) | at most 1 LSB | 0.350 LSB | fs_hot_low | extracted core | met |
@@ -79,16 +90,17 @@ and maximum. Rows marked "own" are the project's, beside the specification's.
 | step (whole circuit) | at most 5 % | 0.305 % | ff_hot_low | extracted core | met |
 | logic_bench (outputs within 0.25 LSB of the model's static output) | 0 | 0 failures | | register RTL and model | met |
 | logic_reset | 0 | 0 unknowns | | register RTL | met |
-| logic_setup_slack, 50 MHz, 5 % derate | at least 0 ns | 12.75 ns | slow Liberty | routed register | met |
-| logic_hold_slack | at least 0 ns | 0.242 ns | fast Liberty | routed register | met |
+| logic_setup_slack, 50 MHz, 5 % derate | at least 0 ns | 8.17 ns | slow Liberty | routed register | met |
+| logic_hold_slack | at least 0 ns | 0.241 ns | fast Liberty | routed register | met |
 | logic_routing | 0 | 0 | | routed register | met |
 
-The six planted faults were caught in the same run: the bias core without its start-up branch
-(startup, 20 us at ss_cold, and dead_start, 20 us at tt and ss_cold), the ladder's wire load typed
-in picofarads (model_settling, 94.6 to 96.4 %), the ladder's series unit behind bit 7 with its
-length's digits transposed in the schematic and the layout (model_dnl, 44.0 to 44.1 LSB, from the
-model's own transfer with the bit weights that its block run then gives), and the range bit left
-out of the reset (logic_reset 31, logic_bench 138).
+The seven planted faults were caught in the same run: the bias core without its start-up branch
+(startup, 20 us at ss_cold, and dead_start, 20 us at tt and ss_cold), the bias core without the switch that opens
+xst3's path in power-down (standby_current, 63 to 127 uA), the ladder's wire load typed in
+picofarads (model_settling, 94.4 to 96.4 %), the ladder's series unit behind bit 7 with its length's
+digits transposed in the schematic and the layout (model_dnl, 44.0 to 44.1 LSB, from the model's
+own transfer with the bit weights that its block run then gives), and the range bit left out of
+the reset (logic_reset 31, logic_bench 138).
 
 The drawn cells pass their own configurations in the same CI run (SIGNOFF PASS, zero DRC errors in
 KLayout's deck and Magic's full rules, LVS matched). Their ports are pin shapes. The planted faults
@@ -97,8 +109,8 @@ series unit at 131 um by ladder_dnl, and the divider's fingers drawn short by rt
 
 | Configuration | Row | Limit | Figure | Area | Wiring |
 |---|---|---|---|---|---|
-| `signoff/buffer_ota.toml` | follower_phase_margin, 0.3 V in, gain 1, 2 pF | at least 55 deg | 62.2 deg at fs_hot_low | 8537 um2 | 1018 fF |
-| `signoff/bias_core.toml` | core_startup, 10 us supply ramp | at most 10 us | 1.83 us at ff_hot | 1137 um2 | 91 fF |
+| `signoff/buffer_ota.toml` | follower_phase_margin, 0.3 V in, gain 1, 2 pF | at least 55 deg | 62.2 deg at fs_hot_low | 8537 um2 | 1045 fF |
+| `signoff/bias_core.toml` | core_startup, 10 us supply ramp | at most 10 us | 1.83 us at ff_hot | 1137 um2 | 100 fF |
 | `signoff/r2r_ladder.toml` | ladder_dnl, at lad through the switches, codes 16 to 239 | at most 0.15 LSB | 0.109 LSB at fs_hot_low | 27028 um2 | 165 fF |
 | `signoff/r2r_ladder.toml` | ladder_resistance, against the kit's unit at tt | at most 12.5 % | 0.026 % | | |
 | `signoff/ladder_switch.toml` | switch_ron, worse switch against its 2R leg, ss_cold | at most 0.07 % | 0.044 % | 143 um2 | 39 fF |
