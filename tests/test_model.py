@@ -1222,11 +1222,6 @@ def test_tail_copy_needs_a_tail_device():
         model.tail_copy(text)
 
 
-def test_tail_copy_needs_buffer_ota():
-    with pytest.raises(model.SimulationError):
-        model.tail_copy(cells_text().replace("buffer_ota", "buffer_ota_old"))
-
-
 def test_mirror_copy_holds_the_diode_and_the_output():
     lines = model.mirror_copy(mirror_cells_text()).splitlines()
     assert lines == [".subckt mirror_copy diode output vss",
@@ -1253,16 +1248,6 @@ def test_mirror_copy_needs_both_roles(role):
         model.mirror_copy(text)
 
 
-def test_mirror_copy_needs_buffer_ota():
-    with pytest.raises(model.SimulationError):
-        model.mirror_copy(mirror_cells_text().replace("buffer_ota", "buffer_ota_old"))
-
-
-def test_mirror_copy_of_cells_without_a_mirror():
-    with pytest.raises(model.SimulationError):
-        model.mirror_copy(cells_text())
-
-
 def clamp_cells_text():
     return (CASES / "model_cells_clamp.spice").read_text()
 
@@ -1285,16 +1270,6 @@ def test_clamp_copy_needs_a_clamp():
         model.clamp_copy(text)
 
 
-def test_clamp_copy_needs_buffer_ota():
-    with pytest.raises(model.SimulationError):
-        model.clamp_copy(clamp_cells_text().replace("buffer_ota", "buffer_ota_old"))
-
-
-def test_clamp_copy_of_cells_without_power_down():
-    with pytest.raises(model.SimulationError):
-        model.clamp_copy(cells_text())
-
-
 def test_probe_copy_brings_out_v1_and_cz():
     lines = model.probe_copy(clamp_cells_text()).splitlines()
     assert lines[0] == ".subckt buffer_probe inp inn out vbp pd vdd vss v1 cz"
@@ -1303,14 +1278,24 @@ def test_probe_copy_brings_out_v1_and_cz():
     assert [line.split() for line in lines[1:-1]] == [line.split() for line in body]
 
 
-def test_probe_copy_needs_buffer_ota():
-    with pytest.raises(model.SimulationError):
-        model.probe_copy(clamp_cells_text().replace("buffer_ota", "buffer_ota_old"))
-
-
 def test_probe_copy_needs_the_cz_net():
     with pytest.raises(model.SimulationError, match="cz"):
         model.probe_copy(clamp_cells_text().replace(" cz ", " cz2 "))
+
+
+@pytest.mark.parametrize("copy, text", [(model.tail_copy, cells_text),
+                                        (model.mirror_copy, mirror_cells_text),
+                                        (model.clamp_copy, clamp_cells_text),
+                                        (model.probe_copy, clamp_cells_text)])
+def test_copy_needs_buffer_ota(copy, text):
+    with pytest.raises(model.SimulationError):
+        copy(text().replace("buffer_ota", "buffer_ota_old"))
+
+
+@pytest.mark.parametrize("copy", [model.mirror_copy, model.clamp_copy])
+def test_copy_of_cells_without_its_devices(copy):
+    with pytest.raises(model.SimulationError):
+        copy(cells_text())
 
 
 # thermal_voltage, inversion_coefficient and pair_saturation
