@@ -15,7 +15,8 @@ Figures below come from the sign-off run that `.ci/run` made on a clean clone of
 otherwise. Each figure is marked with its source:
 
 * extracted: the ladder, switches, gain network, buffer and bias core simulated from their
-  extracted layout, with estimated wire loads between them and the register from its kit cells,
+  extracted layout, with estimated wire loads between them and the register from its kit cells'
+  netlists, without junction areas or wiring,
 * schematic: every block from its schematic,
 * model: the Verilog-A model ``model/dac8.va`` with parameters taken at the same corner.
 
@@ -113,10 +114,10 @@ pd acts at once and needs no clock. It is not a register bit, so rst_n, load and
 normal mode, and a code or range loaded while pd is high is on out after pd falls. When pd falls,
 the bias core restarts through its start-up branch and the buffer drives out to the loaded code.
 The standby current is given with clk stopped, because each MHz of clock costs more supply current
-than the whole converter leaks in power-down. The reference draws only the leakage of its nine
-switches. With pd high during a supply ramp from 0 V, out follows the supply while vdd is below
-about 0.55 V, because neither the clamp nor the bias core's pull-ups conduct there, and is held at
-0 V above it.
+than the whole converter leaks in power-down. The kit's Liberty puts the nine flops' clock at
+about 0.2 uA per MHz. The reference draws only the leakage of its nine switches. With pd high
+during a supply ramp from 0 V, out follows the supply while vdd is below about 0.55 V, because
+neither the clamp nor the bias core's pull-ups conduct there, and is held at 0 V above it.
 
 Operating conditions
 --------------------
@@ -290,7 +291,8 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - us
      - extracted
    * - supply current
-     - without the reference current, worse of code 239 in gain 2 and code 16 in gain 1
+     - without the reference current, clk stopped, worse of code 239 in gain 2 and code 16 in
+       gain 1
      - 
      - 95.7
      - 
@@ -356,12 +358,13 @@ at the code and range that out must reach, with a band of 2.3 mV.
      - nA
      - extracted
    * - clock current in power-down
-     - per MHz of clk, load low
+     - per MHz of clk, load low, register from its kit-cell netlists (no junction areas or
+       wiring), so it understates the drawn cells
      - 0.0591
      - 0.0797
      - 0.112
      - uA/MHz
-     - extracted
+     - schematic
    * - power-down entry
      - pd rising to out below 2.3 mV
      - 0.0277

@@ -1517,8 +1517,8 @@ Standby current
    buffer's off current with vbp at vdd and the bias core's. At fs_hot_low, where fast PMOS leak
    most and the pull-downs are slow, it is 0.55 uA, and at tt 0.03 uA (CI run of 91af66f). The reference current in
    power-down is the nine vref switches' leakage, 0.02 nA at ss_cold to 45 nA at ff_hot. A 10 MHz
-   clock with load low adds 0.06 to 0.11 uA per MHz over the five corners, less than the
-   0.2 uA per MHz that the plan took from the kit's Liberty.
+   clock with load low adds 0.06 to 0.11 uA per MHz over the five corners, on the kit cells'
+   netlists, which carry no junction areas or wiring; the kit's Liberty gives about 0.2 uA per MHz.
 
 Power-up with pd high
    With pd high through a supply ramp from 0 V, out follows the supply while vdd is below about

@@ -347,7 +347,7 @@ Review of the modes plan
 ------------------------
 
 The plan for power-down and range change was worked through on scratch decks of the schematics
-before it was built. Each finding was taken into the design.
+before it was built, except MR8, found after. Each finding was taken into the design.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +407,12 @@ before it was built. Each finding was taken into the design.
      - minor
      - Budget corrected.
      - ``wake_up`` row
+   * - MR8
+     - The clock's cost per MHz, from the kit cells' netlists without junction areas or wiring,
+       was labelled extracted; the kit's Liberty gives about 0.2 uA per MHz.
+     - minor
+     - Labelled schematic, Liberty figure beside it.
+     - datasheet power-down table
 
 Findings covered by the model, the register checks and the flow
 ---------------------------------------------------------------

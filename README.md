@@ -44,7 +44,8 @@ run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit
 2440 s on 8 cores, over the 25 minutes that CI is held to; this machine runs the same work
 about twice as slowly as the one on which 1231 s was recorded for commit 680673b, and the design
 notes give the split). "Extracted core" means that the five analog blocks were simulated from
-their drawn and extracted layout, with the register from its kit cells as Yosys typed them out.
+their drawn and extracted layout, with the register from its kit cells' netlists as Yosys typed
+them out, without junction areas or wiring.
 "Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs at the
 same corner, and "model against extracted core" a comparison of the two at that corner on an event
 that no fit uses (the specification's step is one). The datasheet, `doc/datasheet.rst`, gives
