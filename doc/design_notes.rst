@@ -1852,3 +1852,15 @@ Stacked switches
 Control loop of operating points
    Each ``op`` in the ladder bench's loop made a new plot, so the loop's own vectors were no longer
    found. Fix: the loop keeps its plot's name and returns to it after each ``op``.
+
+Ladder order that changed with the machine
+   Run on another machine than the one that drew the ladder, the generator put xrt0 and xrt1,
+   and xr1a and xr1b, each in the other's slot, so pytest found ``layout/r2r_order.tcl`` stale.
+   The two units of a pair have equal sensitivities, so both orders score the same in exact
+   arithmetic; in floating point they could differ by a rounding step that depends on the
+   machine's numerical library, and the search takes the lower. Fix: the search runs on whole numbers, the sensitivities in units of 1e-6 and
+   the positions in half pitches, so noise below that rounding no longer moves the order (pytest
+   adds such noise). The order it writes differs from the one drawn before only in xrt0 and xrt1
+   trading slots, with the same residuals. The redrawn ladder passes its own configuration
+   (``signoff run signoff/r2r_ladder.toml``: LVS, DRC, ladder_dnl 0.088 to 0.109 LSB over the
+   five corners, its fault caught).

@@ -25,6 +25,7 @@ SEED = 1
 ROUNDS = 2000
 KICKS = 3
 GOOD_ENOUGH = 1e-3
+DIGITS = 10 ** 6  # the sensitivities' rounding
 
 OUTPUT = Path(__file__).resolve().parent / "r2r_order.tcl"
 
@@ -104,7 +105,7 @@ def sensitivities(units=None):
         change[column] = STEP
         table[:, column] = (carry_dnl(bit_weights(change, units))
                             - carry_dnl(bit_weights(-change, units))) / (2 * STEP)
-    # rounded, so that the search below follows the same path on any machine
+    # rounded, so that the table is the same on any machine
     return np.round(table, 6)
 
 
@@ -126,16 +127,23 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def _score(candidates):
-    return np.max(np.abs(candidates), axis=0) + 1e-3 * np.sum(candidates * candidates, axis=0)
+def _score(counts):
+    """Worst residual plus a small share of their squares, per column of residuals that are
+    counted in DIGITS units of table times half pitches. The squares are added row by row, so
+    that the sum does not depend on how a library orders it."""
+    values = counts / (2 * DIGITS)
+    squares = values[0] * values[0]
+    for row in values[1:]:
+        squares = squares + row * row
+    return np.max(np.abs(values), axis=0) + 1e-3 * squares
 
 
-def _descend(table, order, slot, first, second):
+def _descend(counts, order, slot, first, second):
     order = order.copy()
-    current = table[:, order] @ slot
+    current = counts[:, order] @ slot
     score = _score(current[:, None])[0]
     while True:
-        swapped = current[:, None] + ((table[:, order[first]] - table[:, order[second]])
+        swapped = current[:, None] + ((counts[:, order[first]] - counts[:, order[second]])
                                       * (slot[second] - slot[first]))
         scores = _score(swapped)
         best = int(np.argmin(scores))
@@ -147,20 +155,25 @@ def _descend(table, order, slot, first, second):
 
 
 def choose_order(table):
-    """Iterated local search over pair swaps from the schematic's order, with a fixed seed."""
+    """Iterated local search over pair swaps from the schematic's order, with a fixed seed.
+
+    The search runs on whole numbers: the table in units of 1/DIGITS and positions in half
+    pitches, so that every residual is exact and two orders that differ only by swapping
+    units of equal sensitivity score the same on any machine."""
     count = table.shape[1]
-    slot = positions(count)
+    counts = np.round(np.asarray(table, dtype=float) * DIGITS).astype(np.int64)
+    slot = np.round(2 * positions(count)).astype(np.int64)
     first, second = np.triu_indices(count, 1)
     random = np.random.default_rng(SEED)
-    order, score = _descend(table, np.arange(count), slot, first, second)
+    order, score = _descend(counts, np.arange(count), slot, first, second)
     for _ in range(ROUNDS):
-        if worst(residuals(table, order)) < GOOD_ENOUGH:
+        if worst(counts[:, order] @ slot) < GOOD_ENOUGH * 2 * DIGITS:
             break
         trial = order.copy()
         for _ in range(KICKS):
             left, right = random.choice(count, 2, replace=False)
             trial[[left, right]] = trial[[right, left]]
-        trial, trial_score = _descend(table, trial, slot, first, second)
+        trial, trial_score = _descend(counts, trial, slot, first, second)
         if trial_score < score:
             order, score = trial, trial_score
     return order

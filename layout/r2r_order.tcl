@@ -3,4 +3,4 @@
 # residual at codes 2 4 8 16 32 64 128, LSB per unit of fractional change per pitch
 # drawn order 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000
 # schematic order -8.0 7.8 32.6 75.1 148.3 272.9 479.2
-set ladder_order {xr2b xr3b xrt1 xr1a xs6 xs0 xr4a xr0b xr7b xs2 xs1 xs3 xr5a xr1b xr4b xr0a xr7a xr3a xr2a xr6b xrt0 xr6a xr5b xs5 xs4}
+set ladder_order {xr2b xr3b xrt0 xr1a xs6 xs0 xr4a xr0b xr7b xs2 xs1 xs3 xr5a xr1b xr4b xr0a xr7a xr3a xr2a xr6b xrt1 xr6a xr5b xs5 xs4}

@@ -90,6 +90,14 @@ def test_worst_takes_the_magnitude_in_either_order():
     assert r2r_order.worst([3.0, -1.0]) == 3.0
 
 
+def test_noise_below_the_rounding_leaves_the_order(table, drawn):
+    # a machine's own rounding in the sensitivities must not change the drawn order; equal
+    # units swapped (xrt0 for xrt1) score the same, so only exact sums keep their names in place
+    noise = 1e-9 * np.random.default_rng(3).standard_normal(table.shape)
+    assert r2r_order.choose_order(table + noise).tolist() == drawn.tolist()
+    assert r2r_order.choose_order(table - noise).tolist() == drawn.tolist()
+
+
 def test_order_holds_every_unit_once(drawn):
     assert sorted(drawn.tolist()) == list(range(len(UNITS)))
 
