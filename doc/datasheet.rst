@@ -10,7 +10,7 @@ zero-nulling resistor is a triode NMOS whose gate is set by a replica branch on 
 bias, so that the nulling zero follows process and supply. Every analog block is drawn and is
 characterised from its extracted layout.
 
-Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 91af66f on 2026-12-26
+Figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 1d627e6 on 2026-12-27
 (``signoff run signoff/dac8.toml``, its ``spec/values.csv`` and run folders), unless a table says
 otherwise. Each figure is marked with its source:
 
@@ -242,8 +242,8 @@ Specified codes 16 to 239, load 2 pF, reference 0.6 V through 100 ohm.
      - extracted
    * - settling to 2.3 mV
      - step 16 to 239 and back, gain 2, worse edge
-     - 0.302
-     - 0.375
+     - 0.303
+     - 0.376
      - 0.454
      - us
      - extracted
@@ -368,14 +368,14 @@ at the code and range that out must reach, with a band of 2.3 mV.
    * - power-down entry
      - pd rising to out below 2.3 mV
      - 0.0277
-     - 0.0315
+     - 0.0309
      - 0.0422
      - us
      - extracted
    * - wake-up
      - pd falling to out within 2.3 mV, worst of: after a supply ramp with pd high, after a
        20 ns pd pulse, after 3 us of power-down
-     - 0.421
+     - 0.420
      - 0.596
      - 0.866
      - us
@@ -541,20 +541,20 @@ Its figures from the same sign-off run:
    * - the same step in gain 1 (%)
      - 2.0
      - 9.9
-     - 3.9
-     - 3.5
-     - 6.3
+     - 3.8
+     - 3.4
+     - 6.2
    * - 120 to 136 and back across the major carry, gain 2 (%)
-     - 9.4
-     - 14.0
-     - 6.9
-     - 9.0
-     - 7.6
+     - 9.2
+     - 13.6
+     - 6.7
+     - 8.8
+     - 7.5
    * - phase margin of the model's loop, worst of codes 16, 128, 239 in both gains (deg)
      - 69.8
      - 72.2
      - 66.2
-     - 65.5
+     - 65.6
      - 64.4
    * - the same on transistors, extracted (deg)
      - 69.4
@@ -571,7 +571,7 @@ Its figures from the same sign-off run:
    * - wake-up time against the transistors, pd falling at 239 in gain 2 (%)
      - 5.4
      - 0.5
-     - 11.6
+     - 11.7
      - 7.6
      - 8.7
    * - DNL of the model's transfer, both gains (LSB)
@@ -598,8 +598,8 @@ and it has no noise. The linearity figures above come from the transistors.
 Typical characteristics
 -----------------------
 
-The curves come from ``make datasheet``, which reads the sign-off run of commit 91af66f (copied
-into ``build/ci/91af66f``) and runs the model sweep from its parameters.
+The curves come from ``make datasheet``, which reads the sign-off run of commit 1d627e6 (copied
+into ``build/ci/1d627e6``) and runs the model sweep from its parameters.
 
 .. figure:: plots/transfer_curve.png
 

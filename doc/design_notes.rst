@@ -1218,7 +1218,10 @@ its seven planted faults. The new benches add five runs each of ``standby``, ``w
 transient of the whole circuit), ``range_change``, ``dead_start_ramp`` and two of ``psrr`` a
 corner, and the new fault reruns ``standby`` at five corners after a rebuild of the layout. A
 first CI run on commit 9cdb413 passed every row of the spec check (1696 s) but counted
-``no_startup_branch_dead_start`` as not caught (see the dead start below).
+``no_startup_branch_dead_start`` as not caught (see the dead start below). On another machine,
+the run on commit 1d627e6 (the ladder redrawn in a new unit order) gave SIGNOFF PASS on all six
+configurations, and ``make test`` took 3819 s: 2581 s for the spec check and 1139 s for the
+faults.
 
 In that run ``offset_sigma`` reads 1.49 to 1.54 mV over the five corners, against 1.39 to 1.42 mV
 in the run of 4164e31. On the schematic at tt the offset bench gives 1.592 mV both with and
@@ -1854,13 +1857,19 @@ Control loop of operating points
    found. Fix: the loop keeps its plot's name and returns to it after each ``op``.
 
 Ladder order that changed with the machine
-   Run on another machine than the one that drew the ladder, the generator put xrt0 and xrt1,
-   and xr1a and xr1b, each in the other's slot, so pytest found ``layout/r2r_order.tcl`` stale.
-   The two units of a pair have equal sensitivities, so both orders score the same in exact
-   arithmetic; in floating point they could differ by a rounding step that depends on the
-   machine's numerical library, and the search takes the lower. Fix: the search runs on whole numbers, the sensitivities in units of 1e-6 and
-   the positions in half pitches, so noise below that rounding no longer moves the order (pytest
-   adds such noise). The order it writes differs from the one drawn before only in xrt0 and xrt1
-   trading slots, with the same residuals. The redrawn ladder passes its own configuration
-   (``signoff run signoff/r2r_ladder.toml``: LVS, DRC, ladder_dnl 0.088 to 0.109 LSB over the
-   five corners, its fault caught).
+   Run on another machine than the one that drew the ladder, the generator put xrt0 and xrt1, and
+   xr1a and xr1b, each in the other's slot, so pytest found ``layout/r2r_order.tcl`` stale. The two
+   units of a pair have equal sensitivities, so both orders score the same in exact arithmetic; in
+   floating point they could differ by a rounding step that depends on the machine's numerical
+   library, and the search takes the lower. Fix: the search runs on whole numbers, the
+   sensitivities in units of 1e-6 and the positions in half pitches, so noise below that rounding
+   no longer moves the order (pytest adds such noise). The order it writes differs from the one
+   drawn before only in xrt0 and xrt1 trading slots, with the same residuals. The redrawn ladder
+   passes its own configuration (``signoff run signoff/r2r_ladder.toml``: LVS, DRC, ladder_dnl
+   0.088 to 0.109 LSB over the five corners, its fault caught). The swap moves only the ladder's
+   coupling capacitances (its wiring 165 to 170 fF). On one machine, the spec check of commit
+   6e53c35 (``signoff run signoff/dac8.toml --only spec``) against the CI run of 1d627e6 leaves
+   DNL, INL, offset and supply current as they were; the model's fitted unit capacitance rises by
+   up to 1 %, model_settling_carry falls by up to 3 % of its value (14.02 to 13.61 % at ss_cold),
+   model_settling_gain1 and power_down_entry move by up to 2.4 %, and every other row by less
+   than half a percent.

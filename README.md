@@ -39,11 +39,11 @@ drawn from the kit's device generators and signed off on its extracted layout.
 ## Results
 
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
-run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 91af66f on
-2026-12-26 with an empty HOME (verdict SIGNOFF PASS on all six configurations, `make test` took
-2440 s on 8 cores, over the 25 minutes that CI is held to; this machine runs the same work
-about twice as slowly as the one on which 1231 s was recorded for commit 680673b, and the design
-notes give the split). "Extracted core" means that the five analog blocks were simulated from
+run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 1d627e6 on
+2026-12-27 with an empty HOME (verdict SIGNOFF PASS on all six configurations, `make test` took
+3819 s on 8 cores, over the 25 minutes that CI is held to; the machines of the last runs take
+about two to three times as long for the same work as the one on which 1231 s was recorded for
+commit 680673b, and the design notes give the split). "Extracted core" means that the five analog blocks were simulated from
 their drawn and extracted layout, with the register from its kit cells' netlists as Yosys typed
 them out, without junction areas or wiring.
 "Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs at the
@@ -72,15 +72,15 @@ never happens fails.
 | standby_current_tt (own) | at most 0.1 uA | 0.031 uA | tt | extracted core | met |
 | power_down_entry (own, pd rising to out below 2.3 mV) | at most 1 us | 0.042 us | fs_hot_low | extracted core | met |
 | wake_up (own, pd falling to out within 2.3 mV, after a supply ramp, a 20 ns pulse and 3 us of power-down) | at most 2 us | 0.866 us | ss_cold | extracted core | met |
-| wake_overshoot (own) | at most 10 % | 3.47 % | fs_hot_low | extracted core | met |
+| wake_overshoot (own) | at most 10 % | 3.48 % | fs_hot_low | extracted core | met |
 | range_change (own, code 239, gain 1 to 2 and back) | at most 1 us | 0.315 us | ss_cold | extracted core | met |
 | range_overshoot (own) | at most 10 % | 5.88 % | fs_hot_low | extracted core | met |
 | psrr_1khz (own, stretch, code 239, both gains) | at least 50 dB | 57.5 dB | fs_hot_low, gain 2 | extracted core | met |
 | psrr_100khz (own, stretch) | at least 30 dB | 36.8 dB | ss_cold, gain 2 | extracted core | met |
 | psrr_1mhz (own, stretch) | at least 15 dB | 17.4 dB | ss_cold, gain 2 | extracted core | met |
-| model_settling (16 to 239 and back, gain 2) | at most 15 % | 9.21 % | fs_hot_low | model against extracted core | met |
-| model_settling_gain1 (own, the same step in gain 1) | at most 15 % | 9.94 % | ss_cold | model against extracted core | met |
-| model_settling_carry (own, 120 to 136 and back, gain 2) | at most 15 % | 14.02 % | ss_cold | model against extracted core | met |
+| model_settling (16 to 239 and back, gain 2) | at most 15 % | 9.20 % | fs_hot_low | model against extracted core | met |
+| model_settling_gain1 (own, the same step in gain 1) | at most 15 % | 9.95 % | ss_cold | model against extracted core | met |
+| model_settling_carry (own, 120 to 136 and back, gain 2) | at most 15 % | 13.61 % | ss_cold | model against extracted core | met |
 | model_wake_up (own, wake-up time at 239 in gain 2) | at most 20 % | 11.65 % | ff_hot | model against extracted core | met |
 | model_phase_margin (own, the model's loop, codes 16, 128, 239) | at least 55 deg | 64.4 deg | fs_hot_low | model | met |
 | model_dnl (own, the model's static transfer, both gains) | at most 0.5 LSB | 0.079 LSB | fs_hot_low | model | met |
@@ -112,7 +112,7 @@ series unit at 131 um by ladder_dnl, and the divider's fingers drawn short by rt
 |---|---|---|---|---|---|
 | `signoff/buffer_ota.toml` | follower_phase_margin, 0.3 V in, gain 1, 2 pF | at least 55 deg | 62.2 deg at fs_hot_low | 8537 um2 | 1045 fF |
 | `signoff/bias_core.toml` | core_startup, 10 us supply ramp | at most 10 us | 1.83 us at ff_hot | 1137 um2 | 100 fF |
-| `signoff/r2r_ladder.toml` | ladder_dnl, at lad through the switches, codes 16 to 239 | at most 0.15 LSB | 0.109 LSB at fs_hot_low | 27028 um2 | 165 fF |
+| `signoff/r2r_ladder.toml` | ladder_dnl, at lad through the switches, codes 16 to 239 | at most 0.15 LSB | 0.109 LSB at fs_hot_low | 27028 um2 | 170 fF |
 | `signoff/r2r_ladder.toml` | ladder_resistance, against the kit's unit at tt | at most 12.5 % | 0.026 % | | |
 | `signoff/ladder_switch.toml` | switch_ron, worse switch against its 2R leg, ss_cold | at most 0.07 % | 0.044 % | 143 um2 | 39 fF |
 | `signoff/ladder_switch.toml` | switch_bbm, margin below the switch threshold | at least 0.1 V | 0.209 V at ff_hot | | |
