@@ -17,7 +17,7 @@ otherwise. Each figure is marked with its source:
 * extracted: the ladder, switches, gain network, buffer and bias core simulated from their
   extracted layout, with estimated wire loads between them and the register from its kit cells'
   netlists, without junction areas or wiring,
-* schematic: every block from its schematic,
+* schematic: every block from its schematic, the register from its kit cells' netlists,
 * model: the Verilog-A model ``model/dac8.va`` with parameters taken at the same corner.
 
 Pins

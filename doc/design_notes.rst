@@ -1221,7 +1221,8 @@ first CI run on commit 9cdb413 passed every row of the spec check (1696 s) but c
 ``no_startup_branch_dead_start`` as not caught (see the dead start below). On another machine,
 the run on commit 1d627e6 (the ladder redrawn in a new unit order) gave SIGNOFF PASS on all six
 configurations, and ``make test`` took 3819 s: 2581 s for the spec check and 1139 s for the
-faults.
+faults. The run on commit dba357d, which changes the documents and curves, gave the same
+``spec/values.csv`` and SIGNOFF PASS on all six in 3631 s (2414 s and 1114 s).
 
 In that run ``offset_sigma`` reads 1.49 to 1.54 mV over the five corners, against 1.39 to 1.42 mV
 in the run of 4164e31. On the schematic at tt the offset bench gives 1.592 mV both with and

@@ -128,9 +128,9 @@ def worst(values):
 
 
 def _score(counts):
-    """Worst residual plus a small share of their squares, per column of residuals that are
-    counted in DIGITS units of table times half pitches. The squares are added row by row, so
-    that the sum does not depend on how a library orders it."""
+    """Worst residual plus a small share of the squares, for each column of residuals given as
+    whole numbers (see choose_order). The squares are added one carry at a time, in a fixed
+    order, so that the score does not depend on how a library orders a sum."""
     values = counts / (2 * DIGITS)
     squares = values[0] * values[0]
     for row in values[1:]:
@@ -162,7 +162,7 @@ def choose_order(table):
     units of equal sensitivity score the same on any machine."""
     count = table.shape[1]
     counts = np.round(np.asarray(table, dtype=float) * DIGITS).astype(np.int64)
-    slot = np.round(2 * positions(count)).astype(np.int64)
+    slot = 2 * np.arange(count, dtype=np.int64) - (count - 1)  # positions() in half pitches
     first, second = np.triu_indices(count, 1)
     random = np.random.default_rng(SEED)
     order, score = _descend(counts, np.arange(count), slot, first, second)

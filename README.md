@@ -41,9 +41,9 @@ drawn from the kit's device generators and signed off on its extracted layout.
 The figures are worst over the corners tt, ss_cold, ff_hot, ff_hot_low and fs_hot_low, from the
 run `signoff run signoff/dac8.toml` made by `.ci/run` on a clean clone of commit 1d627e6 on
 2026-12-27 with an empty HOME (verdict SIGNOFF PASS on all six configurations, `make test` took
-3819 s on 8 cores, over the 25 minutes that CI is held to; the machines of the last runs take
-about two to three times as long for the same work as the one on which 1231 s was recorded for
-commit 680673b, and the design notes give the split). "Extracted core" means that the five analog blocks were simulated from
+3819 s on 8 cores, over the 25 minutes that CI is held to; the machines of the last three runs
+took 2440 to 3819 s for work on which 1231 s was recorded for commit 680673b, and the design
+notes give the split). "Extracted core" means that the five analog blocks were simulated from
 their drawn and extracted layout, with the register from its kit cells' netlists as Yosys typed
 them out, without junction areas or wiring.
 "Model" means the Verilog-A model `model/dac8.va` with parameters taken from block runs at the
